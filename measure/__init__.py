@@ -1,0 +1,1 @@
+"""Measurements that turn the benches' ngspice output into the figures of the specification rows."""
