@@ -1,0 +1,3 @@
+// Deliberately broken source for the runner test.
+module broken (;
+endmodule

@@ -1,0 +1,4 @@
+// Bench that ends without printing its figures, for the runner test.
+module silent;
+    initial $finish;
+endmodule
