@@ -31,24 +31,25 @@ XCC sensed vss cap_cmim w=36.5u l=36.5u
 XMNP vcp ptat vss vss sg13_hv_nmos w=12.8u l=2u ng=2
 XRC vgp vcp vss rppd w=1u l=400u b=0
 XMCR vgp vcp drain_r drain_r sg13_hv_pmos w=10u l=2u ng=1
-XMPR drain_r vgp source_r source_r sg13_hv_pmos w=20u l=30u ng=1
+XMPR drain_r vgp source_r source_r sg13_hv_pmos w=40u l=45u ng=2
 XRR avdd source_r vss rppd w=1u l=1540u b=0
 XCG avdd vgp cap_cmim w=36.5u l=36.5u
 XCK avdd vcp cap_cmim w=36.5u l=36.5u
 
 * SENSOR SOURCES
-* 3000 um2 PMOS and 80 kOhm, 5 um wide, for the flicker budget
+* 80 kOhm, 5 um wide, and 9000 um2 PMOS for the flicker budget. With degeneration
+* the PMOS gate noise reaches the sensor as vn/R, so only area lowers it.
 XRA avdd source_a vss rppd w=5u l=1540u b=0
-XMPA drain_a vgp source_a source_a sg13_hv_pmos w=100u l=30u ng=5
+XMPA drain_a vgp source_a source_a sg13_hv_pmos w=200u l=45u ng=10
 XMCA isens_a vcp drain_a drain_a sg13_hv_pmos w=50u l=2u ng=5
 XRB avdd source_b vss rppd w=5u l=1540u b=0
-XMPB drain_b vgp source_b source_b sg13_hv_pmos w=100u l=30u ng=5
+XMPB drain_b vgp source_b source_b sg13_hv_pmos w=200u l=45u ng=10
 XMCB isens_b vcp drain_b drain_b sg13_hv_pmos w=50u l=2u ng=5
 
 * BIAS CURRENT SINKS
 * Second replica into an NMOS diode, 2 uA, mirrored 1:1 to each pin
 XRI avdd source_i vss rppd w=1u l=1540u b=0
-XMPI drain_i vgp source_i source_i sg13_hv_pmos w=20u l=30u ng=1
+XMPI drain_i vgp source_i source_i sg13_hv_pmos w=40u l=45u ng=2
 XMCI nbias vcp drain_i drain_i sg13_hv_pmos w=10u l=2u ng=1
 XMNB nbias nbias vss vss sg13_hv_nmos w=4u l=10u ng=1
 XMNO1 ib_pre nbias vss vss sg13_hv_nmos w=4u l=10u ng=1
