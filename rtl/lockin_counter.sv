@@ -35,7 +35,7 @@ module lockin_counter (
     // SIGNED SAMPLE
     // The sample taken at the edge that detects a change already belongs to
     // the new half, because ref_sync holds the new phase at that edge.
-    logic signed [15:0] step;
+    logic signed [15:0] step;   // (up - down), negated in the low half
 
     always_comb begin
         if (up == down)
