@@ -33,14 +33,15 @@ module lockin_counter (
     assign fall = ~ref_sync & ref_last;
 
     // SIGNED SAMPLE
-    // The sample taken at the edge that detects a change already belongs to
-    // the new half, because ref_sync holds the new phase at that edge.
+    // The sample taken at the edge that detects a change still belongs to the
+    // old half. chop toggles at that edge and the integrator reverses Cint in
+    // the p1 that follows, between this pulse and the next.
     logic signed [15:0] step;   // (up - down), negated in the low half
 
     always_comb begin
         if (up == down)
             step = 16'sd0;
-        else if (up == ref_sync)
+        else if (up == ref_last)
             step = 16'sd1;
         else
             step = -16'sd1;
@@ -60,12 +61,12 @@ module lockin_counter (
             valid  <= 1'b0;
         end else if (rise && !open) begin
             open  <= 1'b1;
-            total <= step;
+            total <= 16'sd0;
         end else if (rise && second) begin
             second <= 1'b0;
-            count  <= total;
+            count  <= total + step;
             valid  <= 1'b1;
-            total  <= step;
+            total  <= 16'sd0;
         end else if (open) begin
             if (rise)
                 second <= 1'b1;

@@ -13,7 +13,7 @@ module lockin_counter_cosim (
   lockin_counter counter (
       .clk  (pins_in[4]),
       .rst_n(pins_in[3]),
-      .ref  (pins_in[2]),
+      .\ref (pins_in[2]),
       .up   (pins_in[1]),
       .down (pins_in[0]),
       .count(count),

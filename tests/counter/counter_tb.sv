@@ -96,8 +96,8 @@ module counter_tb;
 
     // KNOWN ANSWER
     // With 100/100 clock halves and up asserted exactly while the raw
-    // reference is high, the synchroniser's two-clock delay costs two
-    // samples at each of the window's four half boundaries: 2 (98 - 2) = 192.
+    // reference is high, the sign lags the raw reference by three samples
+    // (two synchroniser stages and the edge register): 2 (97 - 3) = 188.
     task automatic known_answer(input integer direction, input integer expected);
         random_halves = 0;
         high_clocks = 100;
@@ -121,8 +121,8 @@ module counter_tb;
 
     initial begin
         #100;
-        known_answer(1, 192);
-        known_answer(-1, -192);
+        known_answer(1, 188);
+        known_answer(-1, -188);
 
         for (scenario = 0; scenario < 40; scenario = scenario + 1) begin
             random_halves = scenario % 3;

@@ -39,16 +39,17 @@ module lockin_model (
             previous = refs[refs.size() - 3];
             refs.push_back(ref_in);
 
-            terms.push_back(phase ? (int'(up) - int'(down)) : (int'(down) - int'(up)));
+            // the edge that sees a change still counts for the old half
+            terms.push_back(previous ? (int'(up) - int'(down)) : (int'(down) - int'(up)));
             if (phase != previous)
                 chop = !chop;
 
-            // a window runs from one rise to the second rise after it, and the next starts there
+            // a window takes the samples after one rise up to the second rise after it, inclusive
             if (phase && !previous) begin
                 rises.push_back(edge_index);
                 if (rises.size() >= 3 && rises.size() % 2 == 1) begin
                     sum = 0;
-                    for (int k = rises[rises.size() - 3]; k < edge_index; k++)
+                    for (int k = rises[rises.size() - 3] + 1; k <= edge_index; k++)
                         sum += terms[k];
                     count = sum[15:0];
                     valid = 1;
