@@ -1,0 +1,33 @@
+* SUPPLY AND BIAS
+Vdd avdd 0 {vdd}
+Xbias avdd 0 ina inb ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
+XPint ib_int ib_int avdd avdd sg13_hv_pmos w=4u l=4u ng=1
+XPcmp ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=4u l=4u ng=1
+
+* SENSORS
+* The active sensor returns through the signal source
+Rsens_a ina sig 100k
+Rsens_b inb 0 100k
+
+* TUNING
+Itune avdd itune dc 1n
+Xpseudo itune vcm vgs avdd 0 vfp pseudo_bias
+
+* STATIC PINS
+* Driven through 10 kOhm of rppd
+Vgain1 gain1_src 0 {gsel1*vdd}
+Vgain0 gain0_src 0 {gsel0*vdd}
+Vinit init_src 0 {isel*vdd}
+XRgain1 gain1_src gain1 0 rppd w=1u l=38u b=0
+XRgain0 gain0_src gain0 0 rppd w=1u l=38u b=0
+XRinit init_src init 0 rppd w=1u l=38u b=0
+
+* DEVICE UNDER TEST
+Xpre ina inb outp outn vgs vcm ib_pre gain1 gain0 init avdd 0 vfp preamp
+
+* INTEGRATOR SAMPLING LOAD
+* 5 units of 0.2 pF a side to vcm, plus wire
+XCsp outp vcm cap_cmim w=25.82u l=25.82u
+XCsn outn vcm cap_cmim w=25.82u l=25.82u
+XWp outp 0 cparasitic c=20f
+XWn outn 0 cparasitic c=20f
