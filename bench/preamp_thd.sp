@@ -1,0 +1,23 @@
+* preamplifier THD at 300 mVpp differential output, 10 Hz, 40 dB
+.include $ROOT/spice/preamp.spice
+.param gsel1=0 gsel0=0 isel=0
+.option abstol=1e-15 gmin=1e-18
+.include $ROOT/bench/preamp_fixture.inc
+
+* SIGNAL
+* 1.5 mV at cosine phase, switched on in 10 us from an operating point at zero.
+* The step leaves only sin^2 of the high-pass phase (under 1%) as a decaying term.
+Vsig sig start sin(0 1.5m 10 0 0 90)
+Vstart start 0 pwl(0 -1.5m 10u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(sig)
+tran 0.5m 0.5 0 0.5m
+let vout = v(outp) - v(outn)
+let vsig = v(sig)
+wrdata preamp_thd.txt vout vsig
+.endc
+.end
