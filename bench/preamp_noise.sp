@@ -1,0 +1,20 @@
+* preamplifier input noise at 10 Hz, 40 dB
+.include $ROOT/spice/preamp.spice
+.param gsel1=0 gsel0=0 isel=0
+.option abstol=1e-15 gmin=1e-18
+.option sparse
+.include $ROOT/bench/preamp_fixture.inc
+Vsig sig 0 dc 0 ac 1
+
+.control
+set num_threads=1
+* the last argument asks for each device's share
+noise v(outp, outn) Vsig lin 1 10 10 1
+setplot noise1
+let noise_nv = inoise_spectrum * 1e9
+let gain = onoise_spectrum / inoise_spectrum
+echo "noise_nv = $&noise_nv"
+echo "noise_gain = $&gain"
+print all > preamp_noise_parts.txt
+.endc
+.end
