@@ -5,9 +5,11 @@ XPint ib_int ib_int avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XPcmp ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 
 * SENSORS
-* The active sensor returns through the signal source
+* The active sensor returns through the signal source, the blind one through
+* its own zero source, which the common-mode bench drives
 Rsens_a ina sig 100k
-Rsens_b inb 0 100k
+Rsens_b inb sigb 100k
+Vblind sigb 0 dc 0 ac 0
 
 * TUNING
 Itune avdd itune dc 1n
