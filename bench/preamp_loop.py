@@ -103,8 +103,7 @@ def margin(folder, name):
     other, v2, i2 = wrdata.need(current_run, "frequency", "v2", "i2")
     if frequency.shape != other.shape or not (frequency == other).all():
         raise wrdata.MeasureError(f"{name}: the two probe runs have different frequencies")
-    # tian_loop_gain gives the loop transmission, which is -T for a negative-feedback loop
-    return phase_margin_deg(frequency, -tian_loop_gain(v1, i1, v2, i2))[0]
+    return phase_margin_deg(frequency, tian_loop_gain(v1, i1, v2, i2))[0]
 
 
 def main():

@@ -37,6 +37,8 @@ def phase_margin_deg(frequency, loop_gain):
     phase = np.unwrap(np.angle(loop_gain[:index + 1]))
     phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
     margin = 180.0 + np.degrees(phase_at)
+    if not -180.0 < margin <= 180.0:
+        raise MeasureError(f"phase margin {margin:.1f} degrees is outside -180 to 180, so the loop or its probe is wrong")
     return float(margin), float(crossing)
 
 
@@ -47,10 +49,11 @@ def tian_loop_gain(v_voltage_run, i_voltage_run, v_current_run, i_current_run):
     loads: a zero-volt source "Vprobe x driver" and a zero-amp source
     "Iprobe 0 x". The voltage run sets Vprobe ac 1 with Iprobe at 0, the
     current run sets Iprobe ac 1 with Vprobe at 0. Each run gives v(x) and
-    i(Vprobe).
+    i(Vprobe). The result is the return ratio T, positive at low frequency
+    for a negative-feedback loop.
     """
     v1 = np.asarray(v_voltage_run, dtype=complex)
     i1 = np.asarray(i_voltage_run, dtype=complex)
     v2 = np.asarray(v_current_run, dtype=complex)
     i2 = np.asarray(i_current_run, dtype=complex)
-    return 1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
+    return -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))

@@ -47,6 +47,13 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(wrdata.MeasureError):
             loop.phase_margin_deg(frequency, two_pole(frequency))
 
+    def test_rising_phase_fails(self):
+        frequency = np.logspace(0, 8, 401)
+        s = 2j * np.pi * frequency
+        right_half_plane = 1000 / (1 - s / (2 * np.pi * 10))
+        with self.assertRaises(wrdata.MeasureError):
+            loop.phase_margin_deg(frequency, right_half_plane)
+
     def test_gain_below_one_fails(self):
         frequency = np.logspace(0, 8, 401)
         with self.assertRaises(wrdata.MeasureError):

@@ -1,6 +1,6 @@
 * two-pole loop with a Tian probe, for the phase margin measurement
-* loop gain 1000 / ((1 + s/2pi100) (1 + s/2pi1e5)), unity near 316 kHz
-Ein a 0 0 x -1000
+* negative-feedback loop, return ratio 1000 / ((1 + s/2pi100) (1 + s/2pi1e5))
+Ein a 0 0 x 1000
 R1 a b 1k
 C1 b 0 {1/(2*3.14159265*100*1k)}
 E2 c 0 b 0 1
