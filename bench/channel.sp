@@ -4,8 +4,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* Both supplies ramp up in 10 us, as at power-up. ngspice finds no operating
+* point at full supply for the pseudo-resistor legs, so the run starts from zero.
+Vavdd avdd 0 pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 
 * SENSORS
 * The active sensor steps by 0.05% (50 Ohm) while ref is high, so its node moves 0.5 mV in phase with ref.
@@ -19,9 +21,11 @@ Vmodulation modulation 0 pulse(0 1 1m 100n 100n 49.9999m 100m)
 Itune 0 itune 1n
 
 * STATIC PINS
-Rgain1 gain1 0 10k
-Rgain0 gain0 0 10k
-Rinit init 0 10k
+* 40 dB. init is held high for the first 0.4 ms, so every CB starts discharged.
+XRgain1 gain1 0 0 rppd w=1u l=38u b=0
+XRgain0 gain0 0 0 rppd w=1u l=38u b=0
+Vinit init_source 0 pwl(0 0 10u {vdd} 0.4m {vdd} 0.4001m 0)
+XRinit init_source init 0 rppd w=1u l=38u b=0
 
 * CLOCK, RESET AND REFERENCE
 * clk falls at 0.5 ms and every 0.5 ms after, so ref rises at 1.0 ms on a falling edge.

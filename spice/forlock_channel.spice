@@ -2,10 +2,10 @@
 
 * BIAS AND REFERENCES
 Xbias avdd vss ina inb ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
-Xtune itune vcm vgs avdd vss pseudo_bias
+Xtune itune vcm vgs avdd vss vfp pseudo_bias
 
 * PREAMPLIFIER
-Xpre ina inb outp outn vgs vcm ib_pre gain1 gain0 init avdd vss preamp
+Xpre ina inb outp outn vgs vcm ib_pre gain1 gain0 init avdd vss vfp preamp
 
 * MODULATOR
 Xphase clk rst_n chop p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb avdd dvdd vss phase_generator
