@@ -1,0 +1,71 @@
+* integrator OTA loop gain in p2, broken at its output by a Tian probe
+.include $ROOT/spice/integrator.spice
+
+* SUPPLIES
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Von on 0 {vdd}
+
+* BIAS
+Xbias avdd 0 isens_a isens_b ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
+XRsens_a isens_a 0 0 rhigh w=1u l=73.5u b=0
+XRsens_b isens_b 0 0 rhigh w=1u l=73.5u b=0
+XMpre ib_pre ib_pre avdd avdd sg13_hv_pmos w=2u l=2u ng=1
+
+* OTA AND PROBE
+Xota vcm sum drive ib_int avdd 0 integrator_ota
+Vprobe vint drive dc 0 ac 0
+Iprobe 0 vint dc 0 ac 0
+
+* P2 NETWORK
+* the integrator's own devices in p2 with the orientation normal, switches held closed
+XCw_sum sum 0 cparasitic c=5f
+XCw_vint vint 0 cparasitic c=20f
+XCs cs_b cs_a cap_cmim w=11.55u l=11.55u m=5
+XMs_p2n cs_a on inn 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMs_p2p cs_a 0 inn avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMs_sum cs_b on sum 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XCref cr_b cr_a cap_cmim w=11.55u l=11.55u m=2
+XMr_p2n cr_a on cr_2 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMr_p2p cr_a 0 cr_2 avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMr2_zn cr_2 on vcm 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMr2_zp cr_2 0 vcm avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMr_sum cr_b on sum 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XCint ci_a ci_b cap_cmim w=11.55u l=11.55u m=3
+XMn_sum ci_a on sum 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMn_outn ci_b on vint 0 sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMn_outp ci_b 0 vint avdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* the input comes from the preamp, modelled by its 2 kOhm output impedance to vcm
+XRinn inn vcm 0 rppd w=1u l=7.7u b=0
+
+* DC PATH
+* a weakly conducting reset device sets the operating point; it is far above the impedance
+* of Cint at the crossing, so it moves the loop only at low frequency
+Vweak weak 0 {vdd/2+0.6}
+XMweak vint weak sum 0 sg13_hv_nmos w=0.5u l=10u ng=1
+
+* COMPARATOR LOAD
+Xcmp vint vthp vthn on 0 up_h down_h up down ib_cmp avdd dvdd 0 window_comparator
+XCup up 0 cparasitic c=25f
+XCdn down 0 cparasitic c=25f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(vint) v(sum)
+alter Vprobe acmag=1
+alter Iprobe acmag=0
+ac dec 40 1 1g
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 40 1 1g
+let v1 = ac1.v(vint)
+let i1 = ac1.i(Vprobe)
+let v2 = v(vint)
+let i2 = i(Vprobe)
+wrdata integrator_loop.txt v1 i1 v2 i2
+.endc
+.end

@@ -1,0 +1,79 @@
+* modulator linearity: seven static inputs, 103 clock periods each, counted by bench/modulator.py
+.param fs={0.06*vdd}
+
+* SUPPLIES
+* ramped from zero under reset, so the run needs no operating point
+Vavdd avdd 0 pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+Vpg avdd avdd_pg 0
+Vint avdd avdd_int 0
+Vcmp avdd avdd_cmp 0
+
+* CLOCK, RESET AND CHOP
+Vclk clk_s 0 pulse(0 {dvdd} 252.5u 100n 100n 249.9u 500u)
+XRclk clk_s clk 0 rppd w=1u l=7.7u b=0
+Vrst rst_s 0 pulse(0 {dvdd} 100u 100n 100n 1 2)
+XRrst rst_s rst_n 0 rppd w=1u l=7.7u b=0
+Vchop chop_s 0 0
+XRchop chop_s chop 0 rppd w=1u l=7.7u b=0
+
+* INPUTS
+* steps of 0.8/3 of full scale, changed in mid-p2, 103 periods apart
+Vinp inp_s 0 pwl(0 {vdd/2-0.4*fs} 53.3775m {vdd/2-0.4*fs} 53.3785m {vdd/2-0.8*fs/3} 104.8775m {vdd/2-0.8*fs/3}
++ 104.8785m {vdd/2-0.4*fs/3} 156.3775m {vdd/2-0.4*fs/3} 156.3785m {vdd/2} 207.8775m {vdd/2}
++ 207.8785m {vdd/2+0.4*fs/3} 259.3775m {vdd/2+0.4*fs/3} 259.3785m {vdd/2+0.8*fs/3} 310.8775m {vdd/2+0.8*fs/3}
++ 310.8785m {vdd/2+0.4*fs})
+Vinn inn_s 0 pwl(0 {vdd/2+0.4*fs} 53.3775m {vdd/2+0.4*fs} 53.3785m {vdd/2+0.8*fs/3} 104.8775m {vdd/2+0.8*fs/3}
++ 104.8785m {vdd/2+0.4*fs/3} 156.3775m {vdd/2+0.4*fs/3} 156.3785m {vdd/2} 207.8775m {vdd/2}
++ 207.8785m {vdd/2-0.4*fs/3} 259.3775m {vdd/2-0.4*fs/3} 259.3785m {vdd/2-0.8*fs/3} 310.8775m {vdd/2-0.8*fs/3}
++ 310.8785m {vdd/2-0.4*fs})
+* preamp output impedance
+XRinp inp_s inp 0 rppd w=1u l=7.7u b=0
+XRinn inn_s inn 0 rppd w=1u l=7.7u b=0
+
+* BIAS
+Xbias avdd 0 isens_a isens_b ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
+XRsens_a isens_a 0 0 rhigh w=1u l=73.5u b=0
+XRsens_b isens_b 0 0 rhigh w=1u l=73.5u b=0
+XMpre ib_pre ib_pre avdd avdd sg13_hv_pmos w=2u l=2u ng=1
+
+* MODULATOR
+Xphase clk rst_n chop p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb avdd_pg dvdd 0 phase_generator
+Xint inp inn vint vcm vrefp vrefn up_h down_h p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb ib_int avdd_int 0 integrator
+Xcmp vint vthp vthn p2 rst up_h down_h up down ib_cmp avdd_cmp dvdd 0 window_comparator
+
+* COUNTER LOAD
+* one flop input and its wire on each of up and down
+XCup_ff up 0 cparasitic c=5f
+XCup_w up 0 cparasitic c=20f
+XCdn_ff down 0 cparasitic c=5f
+XCdn_w down 0 cparasitic c=20f
+
+* a tight step and trtol=1 get the latches through their edges, where the default stops on
+* a timestep too small
+.option trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s) i(Vpg) i(Vint) i(Vcmp)
+tran 5u 362.2625m 0 1u uic
+
+meas tran idd_pg avg i(Vpg) from=300m to=310m
+meas tran idd_int avg i(Vint) from=300m to=310m
+meas tran idd_cmp avg i(Vcmp) from=300m to=310m
+let idd_phase_ua = idd_pg * 1e6
+let idd_integrator_ua = idd_int * 1e6
+let idd_comparator_ua = idd_cmp * 1e6
+print idd_phase_ua idd_integrator_ua idd_comparator_ua
+
+linearize v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s)
+let clk = v(clk)
+let up = v(up)
+let down = v(down)
+let vint = v(vint)
+let vdiff = v(inp_s) - v(inn_s)
+wrdata modulator.txt clk up down vint vdiff
+.endc
+.end

@@ -1,0 +1,164 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+from measure import modulator, wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+PERIOD = 500e-6
+FULL_SCALE = 0.198
+STEP = 0.33
+THRESHOLD = 0.2
+LEVELS = np.linspace(-0.8, 0.8, 7) * FULL_SCALE
+
+
+def ideal_run(levels=LEVELS, per_level=103, bow=0.0, grid=5e-6, dvdd=1.2):
+    """Waveforms of a first-order three-level modulator, sampled as the bench writes them.
+
+    bow adds bow * x**2 / FULL_SCALE to the integrated input, so the density is u + bow u**2.
+    """
+    periods = len(levels) * per_level + 4
+    edges = 252.5e-6 + PERIOD * np.arange(periods)
+    level_of = np.repeat(levels, per_level)
+    level_of = np.concatenate([[levels[0]], level_of, np.full(3, levels[-1])])
+
+    held = np.zeros(periods)
+    decision = np.zeros(periods, dtype=int)
+    state, last = 0.013, 0
+    for n in range(periods):
+        x = level_of[n]
+        state += STEP / FULL_SCALE * (x + bow * x * x / FULL_SCALE) - STEP * last
+        held[n] = state
+        last = 1 if state > THRESHOLD else (-1 if state < -THRESHOLD else 0)
+        decision[n] = last
+
+    time = np.arange(0.0, edges[-1] + PERIOD / 2, grid)
+    number = np.searchsorted(edges, time, side="right") - 1
+    phase = time - edges[np.maximum(number, 0)]
+    clock = np.where((number >= 0) & (phase < PERIOD / 2), dvdd, 0.0)
+    # decisions change at clk falling, vint settles early in p2
+    made = np.searchsorted(edges + PERIOD / 2, time, side="right") - 1
+    current = np.where(made >= 0, decision[np.maximum(made, 0)], 0)
+    up = np.where(current > 0, dvdd, 0.0)
+    down = np.where(current < 0, dvdd, 0.0)
+    settled = np.searchsorted(edges + 10e-6, time, side="right") - 1
+    vint = 1.65 + np.where(settled >= 0, held[np.maximum(settled, 0)], 0.0)
+    # the input steps in mid-p2 of the period before the new level is first integrated
+    changed = np.searchsorted(edges - PERIOD / 4, time, side="right")
+    vdiff = level_of[np.clip(changed, 0, periods - 1)]
+    return time, clock, up, down, vint, vdiff
+
+
+def expected_inl(bow):
+    u = LEVELS / FULL_SCALE
+    density = u + bow * u * u
+    fit = np.polyval(np.polyfit(u, density, 1), u)
+    return 100.0 * np.max(np.abs(density - fit))
+
+
+class KnownAnswer(unittest.TestCase):
+    def test_ideal_stream_is_linear(self):
+        result = modulator.linearity(*ideal_run())
+        self.assertLess(result["inl_pct"], 0.05)
+        self.assertAlmostEqual(result["step_v"], STEP, delta=0.001)
+        self.assertAlmostEqual(result["fullscale_v"] / FULL_SCALE, 1.0, delta=0.005)
+
+    def test_corrected_counts_match_the_density(self):
+        result = modulator.linearity(*ideal_run())
+        expected = 100 * result["inputs"] / FULL_SCALE
+        np.testing.assert_allclose(result["corrected"], expected, atol=0.02)
+        # the residue correction does real work here, so a swapped sign can't pass
+        self.assertGreater(np.max(np.abs(result["counts"] - expected)), 0.1)
+
+    def test_swapped_correction_sign_is_caught(self):
+        inputs, counts, starts, ends, decisions, steps = modulator.counted_windows(*ideal_run())
+        step = modulator.pulse_step(decisions, steps)
+        expected = 100 * inputs / FULL_SCALE
+        right = counts + (ends - starts) / step
+        wrong = counts - (ends - starts) / step
+        self.assertLess(np.max(np.abs(right - expected)), 0.02)
+        self.assertGreater(np.max(np.abs(wrong - expected)), 0.2)
+
+    def test_bow_reads_its_size(self):
+        for bow in (0.02, -0.02):
+            with self.subTest(bow=bow):
+                result = modulator.linearity(*ideal_run(bow=bow))
+                self.assertAlmostEqual(result["inl_pct"] / expected_inl(bow), 1.0, delta=0.1)
+
+    def test_level_order_does_not_matter(self):
+        rising = modulator.linearity(*ideal_run(bow=0.02))
+        falling = modulator.linearity(*ideal_run(levels=LEVELS[::-1], bow=0.02))
+        self.assertAlmostEqual(rising["inl_pct"], falling["inl_pct"], delta=0.05 * rising["inl_pct"])
+
+    def test_positive_input_counts_up(self):
+        result = modulator.linearity(*ideal_run())
+        self.assertGreater(result["counts"][-1], 50)
+        self.assertLess(result["counts"][0], -50)
+
+
+class BadInput(unittest.TestCase):
+    def test_short_run_fails(self):
+        run = [item[:2000] for item in ideal_run()]
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(*run)
+
+    def test_unequal_lengths_fail(self):
+        run = list(ideal_run())
+        run[3] = run[3][:-1]
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(*run)
+
+    def test_flat_clock_fails(self):
+        run = list(ideal_run())
+        run[1] = np.zeros_like(run[1])
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(*run)
+
+    def test_up_and_down_together_fail(self):
+        run = list(ideal_run())
+        run[3] = run[2].copy() + 1.2
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(*run)
+
+    def test_inverted_loop_fails(self):
+        time, clock, up, down, vint, vdiff = ideal_run()
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(time, clock, down, up, vint, vdiff)
+
+    def test_post_script_fails_without_output(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([sys.executable, "bench/modulator.py"], cwd=ROOT, capture_output=True,
+                                  env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertNotEqual(done.returncode, 0)
+
+    def test_post_script_fails_on_garbled_output(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(CASES, "modulator_garbled.txt")) as source:
+                text = source.read()
+            with open(os.path.join(folder, "modulator.txt"), "w") as target:
+                target.write(text)
+            done = subprocess.run([sys.executable, "bench/modulator.py"], cwd=ROOT, capture_output=True,
+                                  env=dict(os.environ, SIGNOFF_DIR=folder))
+            self.assertNotEqual(done.returncode, 0)
+            self.assertNotIn(b"inl_pct", done.stdout)
+
+    def test_post_script_reads_an_ideal_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            columns = np.column_stack(ideal_run())
+            np.savetxt(os.path.join(folder, "modulator.txt"), columns,
+                       header="time clk up down vint vdiff", comments="")
+            done = subprocess.run([sys.executable, "bench/modulator.py"], cwd=ROOT, capture_output=True,
+                                  env=dict(os.environ, SIGNOFF_DIR=folder), text=True)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+            self.assertLess(float(figures["inl_pct"]), 0.05)
+
+
+if __name__ == "__main__":
+    unittest.main()
