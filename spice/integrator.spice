@@ -22,10 +22,11 @@ XM2 f2 minus tail avdd sg13_hv_pmos w=10u l=1u ng=2
 * top sources 3 uA a side; the bottom sinks mirror from the left cascode drain
 XMt1 t1 ib_int avdd avdd sg13_hv_pmos w=3u l=2u ng=1
 XMt2 t2 ib_int avdd avdd sg13_hv_pmos w=3u l=2u ng=1
-XMtc1 d1 vcp t1 avdd sg13_hv_pmos w=3u l=1u ng=1
-XMtc2 out vcp t2 avdd sg13_hv_pmos w=3u l=1u ng=1
-XMbc1 d1 vcn f1 vss sg13_hv_nmos w=2u l=1u ng=1
-XMbc2 out vcn f2 vss sg13_hv_nmos w=2u l=1u ng=1
+* cascodes at L = 2 um keep the gain above 70 dB with vint at vcm +/- 0.55 V, slow corner
+XMtc1 d1 vcp t1 avdd sg13_hv_pmos w=6u l=2u ng=1
+XMtc2 out vcp t2 avdd sg13_hv_pmos w=6u l=2u ng=1
+XMbc1 d1 vcn f1 vss sg13_hv_nmos w=4u l=2u ng=1
+XMbc2 out vcn f2 vss sg13_hv_nmos w=4u l=2u ng=1
 XMs1 f1 d1 vss vss sg13_hv_nmos w=4u l=2u ng=1
 XMs2 f2 d1 vss vss sg13_hv_nmos w=4u l=2u ng=1
 
