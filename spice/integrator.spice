@@ -1,4 +1,4 @@
-* folded-cascode OTA of the integrator; a subcircuit of its own so that the loop bench can break its output
+* kept as its own subcircuit so that the loop bench can break the OTA output
 .subckt integrator_ota plus minus out ib_int avdd vss
 
 * BIAS
@@ -46,6 +46,7 @@ XCw_vint vint vss cparasitic c=20f
 * INPUT SAMPLING
 * Cs = 5 units; the plate on inp in p1 and on inn in p2; the summing-node side opens first
 XCs cs_b cs_a cap_cmim w=11.55u l=11.55u m=5
+* minimum switches; kilohms of on resistance settle 1 pF in nanoseconds, little charge to inject
 XMs_p1n cs_a p1d inp vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMs_p1p cs_a p1db inp avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMs_p2n cs_a p2d inn vss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -54,6 +55,7 @@ XMs_cm cs_b p1 vcm vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMs_sum cs_b p2 sum vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * DECISION LOGIC
+* minimum logic, PMOS twice as wide
 XMupb_n upb up_h vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMupb_p upb up_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMdnb_n dnb down_h vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -69,6 +71,7 @@ XMzrb_p zerob zero avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 * Cref = 2 units; up puts vrefn on its plate in p1 and vrefp in p2, down the reverse, zero
 * keeps vcm, so each clock moves the summing node by -Cref Vr, 0 or +Cref Vr
 XCref cr_b cr_a cap_cmim w=11.55u l=11.55u m=2
+* minimum switches, in series with the minimum select switches
 XMr_p1n cr_a p1d cr_1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMr_p1p cr_a p1db cr_1 avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMr_p2n cr_a p2d cr_2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -95,6 +98,7 @@ XMr_sum cr_b p2 sum vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 * Cint = 3 units between ci_a and ci_b; cn connects it normally, cf reversed, so a change of
 * orientation inside p1 keeps its charge and flips the sign of the residue
 XCint ci_a ci_b cap_cmim w=11.55u l=11.55u m=3
+* minimum switches; NMOS alone on the summing node, which stays at vcm
 XMn_sum ci_a cn sum vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMn_outn ci_b cn vint vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMn_outp ci_b cnb vint avdd sg13_hv_pmos w=1u l=0.5u ng=1

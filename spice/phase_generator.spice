@@ -37,7 +37,7 @@ XMch_o_n ch_h ch_x_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMch_o_p ch_h ch_x_b avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 
 * P2 SIDE
-* p2 = nor(clkb, p1 twice delayed)
+* p2 = nor(clkb, p1 twice delayed); minimum gates, output inverters 1/2 um to drive the switch gates
 XMn2_na n2 clk_hb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMn2_nb n2 p1dd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMn2_pa n2_s clk_hb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -70,7 +70,7 @@ XMp2dd_n p2dd d2b_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMp2dd_p p2dd d2b_b avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 
 * P1 SIDE
-* p1 = nor(clk, p2 twice delayed)
+* p1 = nor(clk, p2 twice delayed), sized as the p2 side
 XMn1_na n1 clk_h vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMn1_nb n1 p2dd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMn1_pa n1_s clk_h avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -109,7 +109,7 @@ XMdc_n dc_b dc vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 XMdc_p dc_b dc avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1
 
 * CHOP LATCH
-* transparent while p1 is high, holds chopb at node lt; reset forces chop low
+* transparent while p1 is high, holds chopb at node lt; reset forces chop low; minimum devices
 XMlt_in_n lt p1 dc_b vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMlt_in_p lt p1b dc_b avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMlq_na q lt vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -122,7 +122,7 @@ XMlt_fb_n lt p1b qb vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMlt_fb_p lt p1 qb avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 
 * BREAK BEFORE MAKE
-* cn = nor(q, cf delayed), cf = nor(qb, cn delayed)
+* cn = nor(q, cf delayed), cf = nor(qb, cn delayed); gap of about 0.5 us from the same RC as the chop delay
 XMbn_na bn q vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMbn_nb bn cfdd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMbn_pa bn_s q avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1

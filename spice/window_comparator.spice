@@ -1,12 +1,13 @@
 .subckt window_comparator vint vthp vthn p2 rst up_h down_h up down ib_cmp avdd dvdd vss
 
 * BIAS
+* 2 uA unit mirrors, long for accuracy at low current
 XMbias ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=2u l=2u ng=1
 XMbn_src vbn ib_cmp avdd avdd sg13_hv_pmos w=2u l=2u ng=1
 XMbn vbn vbn vss vss sg13_hv_nmos w=1u l=2u ng=1
 
 * CLOCK
-* evaluate while p2 is low and rst is not asserted
+* evaluate while p2 is low and rst is not asserted; minimum logic
 XMen_na en p2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMen_nb en rst vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMen_pa en_s p2 avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -15,7 +16,9 @@ XMrstb_n rstb rst vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMrstb_p rstb rst avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 
 * UPPER COMPARATOR
-* strongarm latch with a 4 uA tail; pu_o1 falls when vint is above vthp
+* strongarm latch; the tail mirrors 4 uA, so a decision takes tens of ns and the kickback is small;
+* the input pair is wide and 1 um long for a few mV of offset, which only shifts the window;
+* u_o1 falls when vint is above vthp
 XMu_tail u_t2 vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMu_clk u_t en u_t2 vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMu_in1 u_a1 vint u_t vss sg13_hv_nmos w=4u l=1u ng=2
@@ -29,7 +32,7 @@ XMu_ro2 u_o2 en avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMu_ra1 u_a1 en avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 XMu_ra2 u_a2 en avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 
-* upper SR latch, cleared by rst
+* upper SR latch, cleared by rst; NAND stacks widened to match the PMOS
 XMu_q_na u_q u_o1 u_q_s vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMu_q_nb u_q_s u_qb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMu_q_pa u_q u_o1 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
