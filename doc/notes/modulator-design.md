@@ -1,0 +1,49 @@
+# Modulator
+
+The modulator is a first-order, three-level switched-capacitor loop. One single-ended integrator takes the preamp's differential output by sampling inp on p1 and inn on p2 onto the same Cs, and each clock it adds -Q, 0 or +Q from Cref as the previous decision asks. Two latched comparators compare vint with vthp and vthn at the end of p2 and hold up and down for one period.
+
+## Blocks
+
+### phase_generator
+
+- clk, rst_n and chop are shifted from dvdd to avdd by cross-coupled shifters. Their pull-downs are 4/0.5 um against 0.5/4 um loads, so they flip with 1.08 V on the gate at ss and 0 C.
+- p1 and p2 come from two cross-coupled NOR gates. Each side feeds back through two rhigh/MIM delays, the plate delay (p1d, p2d, about 1.4 us at tt) and the non-overlap delay (about 2.1 us). The summing-node switches therefore open first and the plate switches about 1.4 us later.
+- chop is delayed by about 0.5 us before a latch that is transparent while p1 is high. The counter changes chop just after clk rises, while p1 is still falling, and the delay keeps the new value out of the latch until p1 has closed.
+- cn/cnb and cf/cfb come from a second NOR pair with 0.5 us delays, so the orientation of Cint changes with a break-before-make gap inside p1.
+
+### integrator
+
+- Folded-cascode OTA (integrator_ota): PMOS pair at 4 uA a side, NMOS folding with a low-voltage cascode mirror, 1 pF on the output for stability when the feedback factor is near 1. Gain 73 to 74.5 dB at vcm, above 71.6 dB at vcm +/- 0.55 V. Supply 22 uA, of which 2 uA is the ib_int diode.
+- Cs = 5 units with bottom-plate sampling, Cref = 2 units, Cint = 3 units. One pulse moves vint by Cref Vr / Cint (0.33 V at 3.3 V).
+- Cref is charged in p1 to vrefn for up, vrefp for down or vcm, and driven to the opposite reference (or vcm) in p2. Each clock therefore moves Cref Vr of charge.
+- Cint sits between the summing node and vint through four switches, cn (normal) and cf (reversed). rst shorts vint to the summing node, so Cint is discharged and the OTA follows vcm.
+
+### window_comparator
+
+- Two StrongARM latches with 4 uA mirrored tails, evaluated while p2 is low and rst is not asserted. Their offset only moves the window, which a first-order loop tolerates.
+- NAND SR latches hold up_h and down_h, and rst clears both.
+- up and down are buffered by two hv inverters on dvdd.
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| phase_generator | clk rst_n chop p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb avdd dvdd vss |
+| integrator | inp inn vint vcm vrefp vrefn up_h down_h p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb ib_int avdd vss |
+| integrator_ota | plus minus out ib_int avdd vss |
+| window_comparator | vint vthp vthn p2 rst up_h down_h up down ib_cmp avdd dvdd vss |
+
+## Timing
+
+| Interval | tt | slow | fast, avdd 3.0 V, dvdd 1.08 V |
+|---|---|---|---|
+| p1 falling to p2 rising (and the reverse), us | 3.46 | 4.99 | 2.13 |
+| p1d falling to p2 rising, us | 2.07 | 2.99 | 1.27 |
+| break-before-make gap cn to cf, us | 0.55 | 0.78 | 0.34 |
+| p2d falling to cn falling after a chop change, us | 2.07 | 2.99 | 1.27 |
+
+## Benches
+
+- integrator_loop breaks the OTA output with a Tian probe while the integrator's own p2 network (Cs to inn, Cref to vcm, Cint in normal orientation) and a window_comparator load vint. A weakly conducting reset device sets the operating point.
+- modulator runs the three blocks from the bias block with seven static inputs from -80% to +80% of full scale, 103 clock periods each, without a reset between them. The input steps in mid-p2. bench/modulator.py counts up - down at 100 clk rising edges of each input, starting two edges after the step, and corrects each count by the change of vint over its window in pulse steps. The pulse step is fitted from vint's move each clock against the held decision.
+- The modulator bench starts from a supply ramp under reset (see the start-up note), and it needs a 1 us maximum step with trtol=1 (see the timestep note).
