@@ -57,6 +57,11 @@ Acounter_out [dchop dvalid dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4
 * chop leaves the counter through a real 1.2 V output cell.
 Xchop_driver chop chop_cell dvdd 0 sg13g2_buf_2
 
+* A 1 us maximum step with trtol=1 runs through every clock edge, where
+* tighter settings stop with "timestep too small". The run starts from zero
+* supplies with uic, because ngspice finds no operating point for the whole.
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -64,7 +69,7 @@ set wr_vecnames
 save i(vavdd) i(vdvdd) i(vsense_a) i(vsense_b) v(valid) v(chop)
 + v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xchannel.outp) v(xchannel.outn) v(xchannel.vint) v(up) v(down)
-tran 5u 205m
+tran 5u 205m 0 1u uic
 let charge_avdd = -integ(i(vavdd))
 let charge_dvdd = -integ(i(vdvdd))
 let charge_sense_a = integ(i(vsense_a))
