@@ -1,5 +1,7 @@
 * SUPPLY AND BIAS
-Vdd avdd 0 {vdd}
+* The transient benches start from zero supply with uic and hold init high
+* for the first 2 ms, as at power-up; the other analyses take the DC values.
+Vdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Xbias avdd 0 ina inb ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
 XPint ib_int ib_int avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XPcmp ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=4u l=4u ng=1
@@ -19,7 +21,7 @@ Xpseudo itune vcm vgs avdd 0 vfp pseudo_bias
 * Driven through 10 kOhm of rppd
 Vgain1 gain1_src 0 {gsel1*vdd}
 Vgain0 gain0_src 0 {gsel0*vdd}
-Vinit init_src 0 {isel*vdd}
+Vinit init_src 0 dc {isel*vdd} pwl(0 0 10u {vdd} 2m {vdd} 2.01m {isel*vdd})
 XRgain1 gain1_src gain1 0 rppd w=1u l=38u b=0
 XRgain0 gain0_src gain0 0 rppd w=1u l=38u b=0
 XRinit init_src init 0 rppd w=1u l=38u b=0

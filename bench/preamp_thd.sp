@@ -5,17 +5,17 @@
 .include $ROOT/bench/preamp_fixture.inc
 
 * SIGNAL
-* 1.5 mV at cosine phase, switched on in 10 us from an operating point at zero.
-* The step leaves only sin^2 of the high-pass phase (under 1%) as a decaying term.
-Vsig sig start sin(0 1.5m 10 0 0 90)
-Vstart start 0 pwl(0 -1.5m 10u 0)
+* 1.5 mV at cosine phase from 5 ms, once init has been released and the
+* amplifier has settled; before that the two sources cancel.
+Vsig sig start sin(0 1.5m 10 5m 0 90)
+Vstart start 0 pwl(0 -1.5m 5m -1.5m 5.01m 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sig)
-tran 0.5m 0.5 0 0.5m
+tran 0.5m 0.505 0 0.5m uic
 let vout = v(outp) - v(outn)
 let vsig = v(sig)
 wrdata preamp_thd.txt vout vsig

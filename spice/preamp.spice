@@ -10,13 +10,13 @@ XP7a outp ib_pre avdd avdd sg13_hv_pmos w=20u l=4u ng=4
 XP7b outn ib_pre avdd avdd sg13_hv_pmos w=20u l=4u ng=4
 
 * FIRST-STAGE LOADS
-* Long and narrow, so their gm stays well below the pair's and adds little flicker.
+* 100 um long at W/L 0.1: the load flicker referred to the input falls as 1/L.
 * All four gates sit on the CMFB diode, which mirrors the share of the CMFB tail
 * that the sensed side takes.
-XN3a d1 vc vss vss sg13_hv_nmos w=4u l=40u ng=1
-XN3b d1 vc vss vss sg13_hv_nmos w=4u l=40u ng=1
-XN4a d2 vc vss vss sg13_hv_nmos w=4u l=40u ng=1
-XN4b d2 vc vss vss sg13_hv_nmos w=4u l=40u ng=1
+XN3a d1 vc vss vss sg13_hv_nmos w=10u l=100u ng=1
+XN3b d1 vc vss vss sg13_hv_nmos w=10u l=100u ng=1
+XN4a d2 vc vss vss sg13_hv_nmos w=10u l=100u ng=1
+XN4b d2 vc vss vss sg13_hv_nmos w=10u l=100u ng=1
 
 * OUTPUT STAGE
 XN6a outp d1 vss vss sg13_hv_nmos w=10u l=10u ng=2
@@ -49,5 +49,5 @@ XCsa cms outp cap_cmim w=11.55u l=11.55u
 XCsb cms outn cap_cmim w=11.55u l=11.55u
 XPc1 vc cms ctail ctail sg13_hv_pmos w=10u l=2u ng=2
 XPc2 vss vcm ctail ctail sg13_hv_pmos w=10u l=2u ng=2
-XNc1 vc vc vss vss sg13_hv_nmos w=8u l=40u ng=2
+XNc1 vc vc vss vss sg13_hv_nmos w=20u l=100u ng=2
 .ends preamp

@@ -1,9 +1,10 @@
 .subckt preamp_core ina inb outp outn d1 d2 tail vgs vcm gain1 gain0 init avdd vss vfp
 
 * INPUT PAIR
-* 2500 um2 a device keeps the pair's flicker near 100 nV/rtHz at 10 Hz
-XM1 d1 sa tail tail sg13_hv_pmos w=250u l=10u ng=10
-XM2 d2 sb tail tail sg13_hv_pmos w=250u l=10u ng=10
+* 4000 um2 a device for flicker, about 130 nV/rtHz each at 10 Hz referred to
+* the input; more area raises the noise gain through the pair's own capacitance
+XM1 d1 sa tail tail sg13_hv_pmos w=400u l=10u ng=10
+XM2 d2 sb tail tail sg13_hv_pmos w=400u l=10u ng=10
 
 * INPUT CAPACITORS
 * 100 units of 0.2 pF as one plate, top plate on the summing node
@@ -23,6 +24,22 @@ XGp4 en3b gain1 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGn5 en3 en3b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGp5 en3 en3b avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 
+* INIT GATING
+* A parked unit keeps its init switch open. Its plate sits on vcm, and a closed
+* switch would tie the outputs to vcm and drag the ladder down with them.
+XGn6 init2_mid init vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XGn7 init2b en2 init2_mid vss sg13_hv_nmos w=1u l=0.5u ng=1
+XGp6 init2b init avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGp7 init2b en2 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGn8 init2 init2b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XGp8 init2 init2b avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGn9 init3_mid init vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XGn10 init3b en3 init3_mid vss sg13_hv_nmos w=1u l=0.5u ng=1
+XGp9 init3b init avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGp10 init3b en3 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGn11 init3 init3b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XGp11 init3 init3b avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+
 * FEEDBACK UNITS, SIDE A
 * Unit 1 keeps its switches, held on, so every unit sees the same plate load
 XCBa1 sa pa1 cap_cmim w=11.55u l=11.55u
@@ -36,25 +53,40 @@ XSoa2n pa2 en2 outn vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSoa2p pa2 nor outn avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XSca2n pa2 nor vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSca2p pa2 en2 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSia2 sa init pa2 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSia2 sa init2 pa2 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XCBa3 sa pa3 cap_cmim w=11.55u l=11.55u
 XSoa3n pa3 en3 outn vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSoa3p pa3 en3b outn avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XSca3n pa3 en3b vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSca3p pa3 en3 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSia3 sa init pa3 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSia3 sa init3 pa3 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XCBa4 sa pa4 cap_cmim w=11.55u l=11.55u
 XSoa4n pa4 en3 outn vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSoa4p pa4 en3b outn avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XSca4n pa4 en3b vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSca4p pa4 en3 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSia4 sa init pa4 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSia4 sa init3 pa4 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XCBa5 sa pa5 cap_cmim w=11.55u l=11.55u
 XSoa5n pa5 en3 outn vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSoa5p pa5 en3b outn avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XSca5n pa5 en3b vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSca5p pa5 en3 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSia5 sa init pa5 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSia5 sa init3 pa5 vss sg13_hv_nmos w=2u l=0.5u ng=1
+
+* LEG RESETS, SIDE A
+* init also ties each section's midpoint to the node between the sections, so
+* that every well and midpoint starts at the plate level. Otherwise a midpoint
+* left high at power-up drains through a leg saturated at 0.1 pA for seconds.
+XIra11 ma11 init ca1 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra12 ma12 init ca1 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra21 ma21 init ca2 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra22 ma22 init ca2 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra31 ma31 init ca3 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra32 ma32 init ca3 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra41 ma41 init ca4 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra42 ma42 init ca4 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra51 ma51 init ca5 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIra52 ma52 init ca5 vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * PSEUDO-RESISTOR LEGS, SIDE A
 * Each leg is two sections of two unit devices with gate and well on the
@@ -144,25 +176,40 @@ XSob2n pb2 en2 outp vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSob2p pb2 nor outp avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XScb2n pb2 nor vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XScb2p pb2 en2 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSib2 sb init pb2 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSib2 sb init2 pb2 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XCBb3 sb pb3 cap_cmim w=11.55u l=11.55u
 XSob3n pb3 en3 outp vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSob3p pb3 en3b outp avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XScb3n pb3 en3b vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XScb3p pb3 en3 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSib3 sb init pb3 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSib3 sb init3 pb3 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XCBb4 sb pb4 cap_cmim w=11.55u l=11.55u
 XSob4n pb4 en3 outp vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSob4p pb4 en3b outp avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XScb4n pb4 en3b vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XScb4p pb4 en3 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSib4 sb init pb4 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSib4 sb init3 pb4 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XCBb5 sb pb5 cap_cmim w=11.55u l=11.55u
 XSob5n pb5 en3 outp vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSob5p pb5 en3b outp avdd sg13_hv_pmos w=4u l=0.5u ng=1
 XScb5n pb5 en3b vcm vss sg13_hv_nmos w=2u l=0.5u ng=1
 XScb5p pb5 en3 vcm avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XSib5 sb init pb5 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XSib5 sb init3 pb5 vss sg13_hv_nmos w=2u l=0.5u ng=1
+
+* LEG RESETS, SIDE B
+* init also ties each section's midpoint to the node between the sections, so
+* that every well and midpoint starts at the plate level. Otherwise a midpoint
+* left high at power-up drains through a leg saturated at 0.1 pA for seconds.
+XIrb11 mb11 init cb1 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb12 mb12 init cb1 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb21 mb21 init cb2 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb22 mb22 init cb2 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb31 mb31 init cb3 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb32 mb32 init cb3 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb41 mb41 init cb4 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb42 mb42 init cb4 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb51 mb51 init cb5 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XIrb52 mb52 init cb5 vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * PSEUDO-RESISTOR LEGS, SIDE B
 * Each leg is two sections of two unit devices with gate and well on the
