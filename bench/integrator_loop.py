@@ -11,9 +11,7 @@ def main():
     try:
         vectors = wrdata.read(os.path.join(folder, "integrator_loop.txt"), complex_names=("v1", "i1", "v2", "i2"))
         frequency, v1, i1, v2, i2 = wrdata.need(vectors, "frequency", "v1", "i1", "v2", "i2")
-        # tian_loop_gain gives minus the return ratio with its own probe convention, which
-        # this deck follows, so the sign is turned back here
-        gain = -loop.tian_loop_gain(v1, i1, v2, i2)
+        gain = loop.tian_loop_gain(v1, i1, v2, i2)
         margin, crossing = loop.phase_margin_deg(frequency.real, gain)
         wrdata.report("pm_deg", margin)
         wrdata.report("crossing_mhz", crossing / 1e6)

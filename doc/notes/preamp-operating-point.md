@@ -1,15 +1,10 @@
-# Operating point of the full preamplifier bench does not converge
+# No operating point for the closed-loop preamplifier
 
-The preamplifier bench (bias stand-in, pseudo_bias, preamp, loads) fails its DC operating point at tt. Direct Newton, gmin stepping and source stepping all fail, and ngspice falls back to its transient operating point. That result is only a snapshot, because the summing nodes and the pseudo_bias loop node charge through currents of 0.1 to 1 pA, and it leaves the summing nodes near 1.17 V and vgs near 0.1 V. AC figures taken from it are meaningless, so no preamp_ac figure is reported yet.
+ngspice finds no DC operating point for the preamplifier benches at full supply. Direct Newton, gmin stepping and source stepping fail, and the transient operating point either stops with "timestep too small" or leaves the summing nodes near 1.17 V, where the capacitive divider put them at t = 0. Every block converges alone, and so do the legs between two sources. In the closed loop each leg saturates at about 0.1 pA once its voltage passes about 0.1 V, so a Newton step that moves the outputs leaves the legs with no slope. Gmin stepping pulls the summing nodes to ground through more than a leg can carry, and its path breaks there. One DC sweep even stopped on a point where a leg midpoint took 13 pA from its two devices with nothing to carry it away, so a converged flag is not proof here. `.nodeset` crashes ngspice with the kit's OSDI models, on any node.
 
-What converges on its own:
-- pseudo_bias alone, with `abstol=1e-15 gmin=1e-18` (vgs 0.432 V, 91.6 fA a replica device, shift 0.247 V at tt)
-- one leg between two sources (0.956 pS, so fc 0.76 Hz with one 0.2 pF unit)
-- the OTA alone, open loop with its CMFB (outputs 1.6495 V)
-- the OTA in its feedback network with each leg replaced by an ideal 1.1 TOhm resistor and vgs, vfp from ideal sources
+What we do now:
+- Transient benches (preamp_thd, preamp_ac, channel, modulator) start from zero supply with uic and hold init high for the first milliseconds, as the chip does at power-up. They need no operating point.
+- preamp_ac reads the gain from a 40 Hz tone and the corner from a step response, both transients, instead of an AC sweep.
+- The AC and noise benches carry an operating-point aid in bench/preamp_fixture.inc: a 1e18 H inductor from each summing node to its unit-1 plate and gshunt of 1e-15 S. With it the operating point was found once at 40 and 34 dB, but the same fixture failed again after unrelated changes (larger input pair and loads, the leg resets, init gating), so preamp_noise, preamp_loop, preamp_cmfb and common_mode give no figure yet. The first preamp_noise run with the aid gave 414 nV/rtHz at tt, before the load and pair changes.
 
-What fails: the OTA with the real legs, and any case with pseudo_bias and the preamp together. The legs saturate at about 90 fA once their voltage exceeds 4 Ut, so inside the OTA loop (gain near 1e5) a Newton step that moves the outputs by tens of mV leaves the legs with almost no slope.
-
-Tried without success: nodesets on every leg node and the summing nodes, `itl1` up to 3000, `rshunt` of 1e15 and 1e14 Ohm, `pivtol=1e-24` (ngspice crashed with it and nodesets), an `optran` pseudo-transient of 300 s (time step too small), and solving first with init high then releasing init.
-
-Next steps to try: a DC path that is present only in the operating point run (init high with the summing node then released through `alter`, keeping the previous solution), or a larger replica current in pseudo_bias to shorten its settling.
+Open: an operating point that holds for every analysis, for example from a homotopy that the netlist itself carries.
