@@ -1,65 +1,11 @@
-"""Gain and high-pass corner of the preamplifier from an AC sweep."""
+"""Gain at 40 Hz and high-pass corner of the preamplifier, from transients."""
 
 import numpy as np
 
 from .wrdata import MeasureError
 
-MIDBAND_HZ = 40.0
-
-
-def _check_sweep(frequency, response):
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.size < 3 or frequency.size != response.size:
-        raise MeasureError("AC sweep too short")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasureError("frequency not positive and increasing")
-    if not np.all(np.isfinite(response)) or np.any(response == 0):
-        raise MeasureError("response is zero or not finite")
-    return frequency, response
-
-
-def gain_db_at(frequency, response, at=MIDBAND_HZ):
-    """|response| in dB at one frequency, interpolated on a log frequency axis."""
-    frequency, response = _check_sweep(frequency, response)
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
-    return float(np.interp(np.log10(at), np.log10(frequency), 20 * np.log10(np.abs(response))))
-
-
-def gain_error_db(frequency, vin, vout, ratio, at=MIDBAND_HZ):
-    """Distance in dB of |vout/vin| at 40 Hz from the capacitor ratio, always positive."""
-    vin = np.asarray(vin, dtype=complex)
-    if np.any(vin == 0):
-        raise MeasureError("input vector is zero")
-    response = np.asarray(vout, dtype=complex) / vin
-    return abs(gain_db_at(frequency, response, at) - 20 * np.log10(ratio))
-
-
-def highpass_corner_hz(frequency, response, at=MIDBAND_HZ):
-    """Frequency below `at` where the gain is 3.01 dB under the gain at `at`.
-
-    The crossing nearest below `at` is taken and interpolated on log axes. A
-    response that stays above the level down to the lowest swept frequency
-    has no corner in range, and fails.
-    """
-    frequency, response = _check_sweep(frequency, response)
-    level = gain_db_at(frequency, response, at) - 10 * np.log10(2)
-    gain = 20 * np.log10(np.abs(response))
-    below = np.nonzero((gain < level) & (frequency < at))[0]
-    if below.size == 0:
-        raise MeasureError(f"no -3 dB point between {frequency[0]:.3g} and {at:.3g} Hz")
-    index = below[-1]
-    if index + 1 >= frequency.size or gain[index + 1] < level:
-        raise MeasureError("no -3 dB crossing below the mid band")
-    log_f = np.log10(frequency[index:index + 2])
-    share = (level - gain[index]) / (gain[index + 1] - gain[index])
-    return float(10 ** (log_f[0] + share * (log_f[1] - log_f[0])))
-
-
-# TRANSIENT MEASUREMENTS
-# The closed-loop preamplifier has no operating point that ngspice can find
-# reliably, so gain and corner are also read from transients started at power-up.
+# ngspice finds no reliable operating point for the closed-loop preamplifier,
+# so gain and corner are read from transients started at power-up.
 
 def _window(time, signal, start, stop):
     time = np.asarray(time, dtype=float)
@@ -105,7 +51,7 @@ def decay_time_constant(time, signal, start, stop):
 
     def fit(tau):
         basis = np.column_stack([np.ones_like(time), np.exp(-(time - start) / tau)])
-        coefficients, residual, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+        coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
         error = float(np.sum((basis @ coefficients - signal) ** 2))
         return error, coefficients
 
@@ -122,9 +68,10 @@ def decay_time_constant(time, signal, start, stop):
     tau = float(np.exp((low + high) / 2))
     if not span / 40 < tau < span * 40:
         raise MeasureError(f"decay time constant {tau:.3g} s is outside what the window can show")
-    step = float(fit(tau)[1][1])
-    if step == 0:
-        raise MeasureError("no step in the window")
+    error, coefficients = fit(tau)
+    step = float(coefficients[1])
+    if abs(step) < 1e-6 * np.max(np.abs(signal)) or np.sqrt(error / time.size) > 0.05 * abs(step):
+        raise MeasureError("the window holds no exponential decay")
     return tau, step
 
 
