@@ -21,13 +21,13 @@ Plan review
      - blocker
      - Two balanced sections a leg, gates and wells following their own midpoint through a source follower, so each device sees a quarter of the swing at constant Vsg. fc lowered to 0.7 Hz.
      - row thd at every corner
-     - STATUS_1
+     - designed in, THD_STATUS
    * - 2
      - Input noise. The sensor sources were budgeted as thermal noise only. Their rppd and PMOS flicker noise take the total to 560 to 610 nV/rtHz at the fast corner.
      - blocker
      - About 80 kOhm of rppd 5 um wide and source PMOS of 3000 um2 each, OTA pair of about 2500 um2, both flicker lines and the noise gain of 1.45 in the budget.
      - row input_noise
-     - STATUS_2
+     - open: sensor sources of 9000 um2 and an input pair of 4000 um2 are in, but the noise bench finds no operating point (doc/notes/preamp-operating-point.md)
    * - 3
      - Model agreement. A model that turns 0.05% into volts at a nominal 10 uA misses the corner spread of the sensor current (+26% at fast), so the model count is 26% low.
      - blocker
@@ -39,25 +39,25 @@ Plan review
      - major
      - Superseded by case S1 below. The plan's dump at each edge removed the weight 2 but left a dead zone. Cint is now reversed at each synchronised edge, which cancels the inner residues exactly.
      - row count_typical, later model_agreement
-     - STATUS_4
+     - superseded, see S1
    * - 5
      - THD bench. A sine started at zero phase leaves a high-pass transient that reads 0.12 to 0.15% THD on a linear amplifier.
      - major
      - The sine starts at cosine phase, and the decaying term is fitted and removed before the transform.
      - test: an ideal linear high-pass reads below 0.01% through the same measurement
-     - STATUS_5
+     - met: tests/test_thd.py reads about 3e-13% for the ideal high-pass
    * - 6
      - Sequence. With rst_n and ref both starting at t = 0, the first synchronised edge can be missed and valid comes after the run ends.
      - minor
      - One sequence for bench and model: rst_n rises at 0.5 ms, ref first rises at 1.0 ms on a falling clock edge, the window opens on the first synchronised rise, and the run ends 2 ms after valid (205 ms).
      - channel bench prints valid_ms, counter_tb releases reset at many reference phases
-     - STATUS_6
+     - SEQ_STATUS
    * - 7
      - CI time. Full block reruns inside the channel bench and a model fault graded on the channel take about 270 CPU-minutes.
      - major
      - The model reruns only short block runs, and faults are graded on short rows, never on the channel.
      - CI run time
-     - STATUS_7
+     - open: the channel and modulator runs exceed the CI limit with CI's ngspice build and are stopped at 30 minutes (doc/notes/channel-run-time.md)
 
 Second review
 -------------
@@ -77,28 +77,28 @@ Second review
      - major
      - At each synchronised reference edge the integrator reverses Cint instead of shorting it, between the last pulse counted with the old sign and the first counted with the new one. The residue then carries over with the right sign and only the two end residues reach the count. The counter drives a level (chop) that toggles at each synchronised edge, and the phase generator moves it to the Cint switches inside p1.
      - channel bench, counter_tb
-     - STATUS_S1
+     - S1_STATUS
    * - S2
      - Reset released while ref is high. A synchroniser reset to 0 shows a rise that never happened, so the first window is 160 ms instead of 200 ms and the count is 20% low with valid asserted.
      - major
      - The synchroniser and edge-detect flops reset to 1, so only a real low-to-high change of ref opens a window.
      - counter_tb cases that release reset with ref high
-     - STATUS_S2
+     - fixed: counter_tb releases reset with ref high and low (0 failures), and the planted fault counter_sync_reset_low is caught
    * - S3
      - init high. With every CB shorted the feedback factor is near 1, the crossover moves out and the phase margin falls to about 14 degrees.
      - major
      - Extra compensation is switched in while init is high.
      - preamp_loop prints a margin for each gain with init high as well
-     - STATUS_S3
+     - designed in (a second Miller capacitor switched by init), not yet shown: the loop benches have no operating point, and no power-up bench releases init at every gain
    * - S4
      - A bias block that never starts passes bias_startup, because the end of the run is taken as final.
      - major
      - The measurement fails unless both final sensor currents lie between 8 and 12 uA, and the 1% settling is measured only then.
      - tests of measure/bias.py, and the project row sensor_current
-     - STATUS_S4
+     - fixed: tests/test_bias_measure.py holds a never-starting case, and the project rows sensor_current_a and sensor_current_b are met at tt, slow and fast
    * - S5
      - Signed errors. A gain 1 dB low prints -1.0 and meets a limit of at most 0.3.
      - major
      - gain_error_db and model_error_pct are absolute values.
      - tests of the gain measurement with an error of -1 dB
-     - STATUS_S5
+     - fixed for gain_error_db (tests/test_preamp_measure.py reads a gain 1 dB low as 1.0); model_error_pct comes with the model

@@ -3,10 +3,11 @@
 Forlock is one readout channel for a resistive microbolometer on IHP SG13G2. It turns the 10 Hz lock-in amplitude of a chopped infrared signal into a signed count over two reference periods. The lock-in is done in the pulse domain: a three-level switched-capacitor modulator emits up and down pulses, and a counter adds or subtracts them according to the reference phase, so the channel has no analog demodulator or filter. The analog part runs from avdd (3.0 to 3.6 V) on 3.3 V sg13_hv MOS, and the counter is SystemVerilog for the kit's 1.2 V standard cells on dvdd.
 
 ```
-          isens_a ──┬── ina ──┐
-   bias ─           │         ├─ preamp ── outp/outn ──► integrator ── vint ──► window_comparator ── up/down ──► lockin_counter ──► count, valid
-          isens_b ──┼── inb ──┘    ▲ vgs, vfp                ▲ p1, p2, cn, cf      (up_h, down_h back to the integrator)        │ ref, clk, rst_n
-                 Ractive  Rblind   pseudo_bias ◄─ itune    phase_generator ◄─ clk, rst_n ◄──────────────────── chop ◄──────────────┘
+  bias ── isens_a ── ina ──┐                                      up_h, down_h
+       ── isens_b ── inb ──┤ preamp ── outp, outn ──► integrator ◄───────────── window_comparator ── up, down ──► lockin_counter ──► count, valid
+  Ractive    Rblind        │   ▲ vgs, vfp                   │ vint ─────────────►                                  │    ▲ clk, rst_n, ref
+                    pseudo_bias ◄── itune                   ▲ p1, p2, cn, cf                                      │
+                                                      phase_generator ◄──────────── clk, rst_n, chop ◄─────────────┘
 ```
 
 | Block | File | What it is |
@@ -27,7 +28,23 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the session's ngspice build. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
-RESULTS_TABLE
+| Row | Bench figure | Limit | tt | Run |
+|---|---|---|---|---|
+| gain_error | preamp_ac.gain_error_db (40, 34, 26 dB) | at most 0.3 dB | 0.106, 0.072, 0.056 | preamp_ac, transient tone at 40 Hz |
+| highpass_corner | preamp_ac.fc_hz (40, 34, 26 dB) | 0.3 to 3 Hz | 1.31, 1.15, 0.995 | preamp_ac, step-response fit |
+| input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | no figure (no operating point) | preamp_noise |
+| thd | preamp_thd.thd_pct | at most 0.3% | 0.085 | preamp_thd |
+| preamp_stability, cmfb_stability | preamp_loop.pm_deg, preamp_cmfb.pm_deg | at least 45 deg | no figure (no operating point) | preamp_loop, preamp_cmfb |
+| modulator_linearity | modulator.inl_pct | at most 1% | MOD_INL | modulator |
+| integrator_stability | integrator_loop.pm_deg | at least 45 deg | no figure with the bias block in place (92.4 with an ideal stand-in for the bias block) | integrator_loop |
+| bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | bias_startup |
+| sensor_current_a, sensor_current_b | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04, 10.04 | bias_startup |
+| count_typical | channel.count | 35 to 65 | CHANNEL_COUNT | channel, counter co-simulated |
+| supply_current | channel.idd_ua | at most 150 uA | CHANNEL_IDD | channel |
+| counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | counter_tb (Icarus) |
+| counter_reset | counter_reset.unknown_bits | 0 | 0 | counter_reset (Icarus) |
+
+The rows model_agreement, count_corners and the counter's flow rows have no figure yet, and the stretch row common_rejection has none either (no operating point). The bias block was also run at slow and fast (76.1 and 69.1 us, 9.35 and 10.85 uA).
 
 ## Set up and run
 
