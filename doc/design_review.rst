@@ -21,7 +21,7 @@ Plan review
      - blocker
      - Two balanced sections a leg, gates and wells following their own midpoint through a source follower, so each device sees a quarter of the swing at constant Vsg. fc lowered to 0.7 Hz.
      - row thd at every corner
-     - designed in, THD_STATUS
+     - met at tt on the schematic: 0.085% (preamp_thd); slow and fast run in CI
    * - 2
      - Input noise. The sensor sources were budgeted as thermal noise only. Their rppd and PMOS flicker noise take the total to 560 to 610 nV/rtHz at the fast corner.
      - blocker
@@ -51,7 +51,7 @@ Plan review
      - minor
      - One sequence for bench and model: rst_n rises at 0.5 ms, ref first rises at 1.0 ms on a falling clock edge, the window opens on the first synchronised rise, and the run ends 2 ms after valid (205 ms).
      - channel bench prints valid_ms, counter_tb releases reset at many reference phases
-     - SEQ_STATUS
+     - met at tt: the channel bench gives valid at 202.25 ms inside the 205 ms run, and counter_tb releases reset at many reference phases
    * - 7
      - CI time. Full block reruns inside the channel bench and a model fault graded on the channel take about 270 CPU-minutes.
      - major
@@ -77,7 +77,7 @@ Second review
      - major
      - At each synchronised reference edge the integrator reverses Cint instead of shorting it, between the last pulse counted with the old sign and the first counted with the new one. The residue then carries over with the right sign and only the two end residues reach the count. The counter drives a level (chop) that toggles at each synchronised edge, and the phase generator moves it to the Cint switches inside p1.
      - channel bench, counter_tb
-     - S1_STATUS
+     - built in the counter, phase generator and integrator; the channel at tt counts 52 (session build). The dead zone itself is not yet shown gone by a run, which needs the model
    * - S2
      - Reset released while ref is high. A synchroniser reset to 0 shows a rise that never happened, so the first window is 160 ms instead of 200 ms and the count is 20% low with valid asserted.
      - major

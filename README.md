@@ -39,8 +39,8 @@ Every figure below is from the schematic (no block is drawn yet) at the typical 
 | integrator_stability | integrator_loop.pm_deg | at least 45 deg | no figure with the bias block in place (92.4 with an ideal stand-in for the bias block) | integrator_loop |
 | bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | bias_startup |
 | sensor_current_a, sensor_current_b | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04, 10.04 | bias_startup |
-| count_typical | channel.count | 35 to 65 | CHANNEL_COUNT | channel, counter co-simulated |
-| supply_current | channel.idd_ua | at most 150 uA | CHANNEL_IDD | channel |
+| count_typical | channel.count | 35 to 65 | 52 (valid at 202.25 ms) | channel, counter co-simulated, 65 min in the session build |
+| supply_current | channel.idd_ua | at most 150 uA | 65.8 | channel, averaged over the count window, less the two sensor currents |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | counter_tb (Icarus) |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | counter_reset (Icarus) |
 
