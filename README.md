@@ -35,7 +35,7 @@ Every figure below is from the schematic (no block is drawn yet) at the typical 
 | input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | no figure (no operating point) | preamp_noise |
 | thd | preamp_thd.thd_pct | at most 0.3% | 0.085 | preamp_thd |
 | preamp_stability, cmfb_stability | preamp_loop.pm_deg, preamp_cmfb.pm_deg | at least 45 deg | no figure (no operating point) | preamp_loop, preamp_cmfb |
-| modulator_linearity | modulator.inl_pct | at most 1% | MOD_INL | modulator |
+| modulator_linearity | modulator.inl_pct | at most 1% | 0.0029 | modulator, seven static inputs, about 45 min in the session build |
 | integrator_stability | integrator_loop.pm_deg | at least 45 deg | no figure with the bias block in place (92.4 with an ideal stand-in for the bias block) | integrator_loop |
 | bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | bias_startup |
 | sensor_current_a, sensor_current_b | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04, 10.04 | bias_startup |
