@@ -8,3 +8,5 @@ What we do now:
 - The AC and noise benches carry an operating-point aid in bench/preamp_fixture.inc: a 1e18 H inductor from each summing node to its unit-1 plate and gshunt of 1e-15 S. With it the operating point was found once at 40 and 34 dB, but the same fixture failed again after unrelated changes (larger input pair and loads, the leg resets, init gating), so preamp_noise, preamp_loop, preamp_cmfb and common_mode give no figure yet. The first preamp_noise run with the aid gave 414 nV/rtHz at tt, before the load and pair changes.
 
 Open: an operating point that holds for every analysis, for example from a homotopy that the netlist itself carries.
+
+Under mismatch the preamplifier starts with an output offset that the high-pass removes with its own time constant, so in preamp_ac the step response rides on that decay. Six of eight mismatch samples then fail the single-exponential fit. A run with the opposite step, subtracted, would cancel the offset's decay and is the next change to this bench.
