@@ -10,7 +10,8 @@ Vavdd avdd 0 pwl(0 0 10u {vdd})
 Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 
 * SENSORS
-* The active sensor steps by 0.05% (50 Ohm) while ref is high, so its node moves 0.5 mV in phase with ref.
+* The active sensor steps by 0.05% (50 Ohm) while ref is high, so its node
+* moves 0.5 mV in phase with ref.
 Rsense_a ina sense_a r='100k*(1+0.0005*v(modulation))'
 Vsense_a sense_a 0 0
 Rsense_b inb sense_b 100k
@@ -58,7 +59,7 @@ Acounter_out [dchop dvalid dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4
 Xchop_driver chop chop_cell dvdd 0 sg13g2_buf_2
 
 * A 1 us maximum step with trtol=1 runs through every clock edge, where
-* tighter settings stop with "timestep too small". The run starts from zero
+* looser settings stop with "timestep too small". The run starts from zero
 * supplies with uic, because ngspice finds no operating point for the whole.
 .option trtol=1
 
