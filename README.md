@@ -26,7 +26,7 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the session's ngspice build. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the session's ngspice build. The channel and modulator runs used a copy of the configuration whose time limit was raised to two hours, because the committed one stops them at 30 minutes for CI. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
 | Row | Bench figure | Limit | tt | Run |
 |---|---|---|---|---|
