@@ -16,8 +16,15 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
+# MINUTES raises the benches' time limit in a copy of the configuration, for
+# the channel and modulator runs that CI stops at 30 minutes.
 sim: build
+ifdef MINUTES
+	sed 's/^minutes = .*/minutes = $(MINUTES)/' $(CONFIG) > build/sim.toml
+	signoff sim build/sim.toml $(BENCH) --corner $(CORNER)
+else
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+endif
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -26,7 +26,7 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the session's ngspice build. The channel and modulator runs used a copy of the configuration whose time limit was raised to two hours, because the committed one stops them at 30 minutes for CI. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the session's ngspice build. The channel and modulator runs used a copy of the configuration whose time limit was raised to two hours (`MINUTES=120` below), because the committed one stops them at 30 minutes for CI. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
 | Row | Bench figure | Limit | tt | Run |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ Under mismatch (gain_error_mismatch, 8 samples at tt) two samples gave gain erro
 The project needs `signoff`, the tested sign-off command installed on the machine, together with ngspice 45, Icarus Verilog and Python 3 with NumPy, and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
     make build                                   # the co-simulation image of the counter, from source
-    make sim BENCH=channel CORNER=tt             # the whole channel, counter co-simulated
+    make sim BENCH=channel CORNER=tt MINUTES=120 # the whole channel, counter co-simulated
     make test                                    # the measurement and counter tests
 
 `make sim BENCH=preamp_ac CORNER=slow` runs any other bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
