@@ -77,7 +77,7 @@ Second review
      - major
      - At each synchronised reference edge the integrator reverses Cint instead of shorting it, between the last pulse counted with the old sign and the first counted with the new one. The residue then carries over with the right sign and only the two end residues reach the count. The counter drives a level (chop) that toggles at each synchronised edge, and the phase generator moves it to the Cint switches inside p1.
      - channel bench, counter_tb
-     - built in the counter, phase generator and integrator; the channel at tt counts 52 (session build). The dead zone itself is not yet shown gone by a run, which needs the model
+     - built in the counter, phase generator and integrator; the channel at tt counts 52 (faster ngspice build). The dead zone itself is not yet shown gone by a run, which needs the model
    * - S2
      - Reset released while ref is high. A synchroniser reset to 0 shows a rise that never happened, so the first window is 160 ms instead of 200 ms and the count is 20% low with valid asserted.
      - major

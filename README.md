@@ -26,7 +26,7 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the session's ngspice build. The channel and modulator runs used a copy of the configuration whose time limit was raised to two hours (`MINUTES=120` below), because the committed one stops them at 30 minutes for CI. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the faster ngspice build of the design machine. The channel and modulator runs used a copy of the configuration whose time limit was raised to two hours (`MINUTES=120` below), because the committed one stops them at 30 minutes for CI. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
 | Row | Bench figure | Limit | tt | Run |
 |---|---|---|---|---|
@@ -35,11 +35,11 @@ Every figure below is from the schematic (no block is drawn yet) at the typical 
 | input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | no figure (no operating point) | preamp_noise |
 | thd | preamp_thd.thd_pct | at most 0.3% | 0.085 | preamp_thd |
 | preamp_stability, cmfb_stability | preamp_loop.pm_deg, preamp_cmfb.pm_deg | at least 45 deg | no figure (no operating point) | preamp_loop, preamp_cmfb |
-| modulator_linearity | modulator.inl_pct | at most 1% | 0.0029 | modulator, seven static inputs, about 45 min in the session build |
+| modulator_linearity | modulator.inl_pct | at most 1% | 0.0029 | modulator, seven static inputs, about 45 min in the faster build |
 | integrator_stability | integrator_loop.pm_deg | at least 45 deg | no figure with the bias block in place (92.4 with an ideal stand-in for the bias block) | integrator_loop |
 | bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | bias_startup |
 | sensor_current_a, sensor_current_b | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04, 10.04 | bias_startup |
-| count_typical | channel.count | 35 to 65 | 52 (valid at 202.25 ms) | channel, counter co-simulated, 65 min in the session build |
+| count_typical | channel.count | 35 to 65 | 52 (valid at 202.25 ms) | channel, counter co-simulated, 65 min in the faster build |
 | supply_current | channel.idd_ua | at most 150 uA | 65.8 | channel, averaged over the count window, less the two sensor currents |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | counter_tb (Icarus) |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | counter_reset (Icarus) |
