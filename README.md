@@ -44,7 +44,7 @@ Every figure below is from the schematic (no block is drawn yet) at the typical 
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | counter_tb (Icarus) |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | counter_reset (Icarus) |
 
-Under mismatch (gain_error_mismatch, 8 samples at tt) two samples gave gain errors of at most 0.13 dB, and six gave no figure because their step response is not a single exponential while the high-pass still settles from its power-up offset. The rows model_agreement, count_corners and the counter's flow rows have no figure yet, and the stretch row common_rejection has none either (no operating point). The bias block was also run at slow and fast (76.1 and 69.1 us, 9.35 and 10.85 uA).
+Under mismatch (gain_error_mismatch, 8 samples at tt) two samples gave gain errors of at most 0.13 dB, and six gave no figure because their step response is not a single exponential while the high-pass still settles from its power-up offset. The rows model_agreement, count_corners and the counter's flow rows have no figure yet, and the stretch row common_rejection has none either (no operating point). In the last CI run on a clean clone (stock ngspice build), the fast corner gave gain errors of at most 0.155 dB and corners of 1.20 to 1.35 Hz, THD was 0.216% at slow, and the bias block settled in 76.1 us at slow and 69.1 us at fast with 9.35 and 10.85 uA. The slow preamp_ac run did not finish within its 60 minutes there.
 
 ## Set up and run
 
