@@ -21,7 +21,7 @@ Plan review
      - blocker
      - Two balanced sections a leg, gates and wells following their own midpoint through a source follower, so each device sees a quarter of the swing at constant Vsg. fc lowered to 0.7 Hz.
      - row thd at every corner
-     - met at tt on the schematic: 0.085% (preamp_thd); slow and fast run in CI
+     - met on the schematic at tt, slow and fast: 0.085 to 0.216% (preamp_thd, CI run on a clean clone)
    * - 2
      - Input noise. The sensor sources were budgeted as thermal noise only. Their rppd and PMOS flicker noise take the total to 560 to 610 nV/rtHz at the fast corner.
      - blocker
