@@ -19,6 +19,8 @@ XN4a d2 vc vss vss sg13_hv_nmos w=10u l=100u ng=1
 XN4b d2 vc vss vss sg13_hv_nmos w=10u l=100u ng=1
 
 * OUTPUT STAGE
+* 10 uA a side against the PMOS sources; W/L 1 puts its Vgs, and so d1 and d2,
+* near 1 V, inside the loads' headroom
 XN6a outp d1 vss vss sg13_hv_nmos w=10u l=10u ng=2
 XN6b outn d2 vss vss sg13_hv_nmos w=10u l=10u ng=2
 
@@ -42,7 +44,8 @@ XCia qa outp cap_cmim w=63.2u l=63.2u
 XCib qb outn cap_cmim w=63.2u l=63.2u
 
 * COMMON-MODE FEEDBACK
-* rhigh sense at 1 MOhm a side, bypassed for speed
+* rhigh sense at 1 MOhm a side, bypassed for speed. The 10/2 pair shares the
+* 4 uA tail against vcm, and the diode matches one side's loads in W/L.
 XRsa outp cms vss rhigh w=0.5u l=368u b=0
 XRsb outn cms vss rhigh w=0.5u l=368u b=0
 XCsa cms outp cap_cmim w=11.55u l=11.55u

@@ -1,8 +1,9 @@
 .subckt preamp_core ina inb outp outn d1 d2 tail vgs vcm gain1 gain0 init avdd vss vfp
 
 * INPUT PAIR
-* 4000 um2 a device for flicker, about 130 nV/rtHz each at 10 Hz referred to
-* the input; more area raises the noise gain through the pair's own capacitance
+* 4000 um2 a device for flicker: about 130 nV/rtHz each at 10 Hz referred to
+* the input, scaled by area from 162 at 2500 um2 in the last preamp_noise run.
+* More area raises the noise gain through the pair's own capacitance.
 XM1 d1 sa tail tail sg13_hv_pmos w=400u l=10u ng=10
 XM2 d2 sb tail tail sg13_hv_pmos w=400u l=10u ng=10
 

@@ -1,6 +1,6 @@
 .subckt pseudo_bias itune vcm vgs avdd vss vfp
-* The legs run on about 90 fA a device, so every deck that holds this block
-* needs abstol of 1e-15 or below.
+* The legs run on about 90 fA a device, so the benches that measure them
+* (preamp_ac, preamp_noise, preamp_thd) set abstol to 1e-15.
 
 * TUNING DIVIDER
 * 10 unit devices share itune, one feeds the replica and the rest the mirrors.
