@@ -36,5 +36,13 @@ let isens_b = v(isens_b)/100e3
 let isupply = -i(vsupply)
 let iload = -i(vload)
 wrdata bias_startup.txt isens_a isens_b isupply iload v(avdd) v(vcm) v(vrefp) v(vrefn) v(vthp) v(vthn)
+
+* LONG STEP
+* Power-up again with a 20 us maximum step, as the whole-channel run is to use.
+* The block must reach the same currents without stopping.
+tran 20u 5m 0 20u
+let isens_a = v(isens_a)/100e3
+let isens_b = v(isens_b)/100e3
+wrdata bias_startup_long.txt isens_a isens_b
 .endc
 .end

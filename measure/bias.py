@@ -57,3 +57,23 @@ def sensor_settle_time(time, currents, start=0.0, tolerance=0.01, valid=SENSOR_R
         settled = settle_time(time, current, tolerance)
         slowest = settled if slowest is None else max(slowest, settled)
     return slowest - start
+
+
+def final_current_shift(time, currents, references, stop):
+    """Largest relative change of the final currents against those of a reference run.
+
+    The record must reach `stop`. ngspice writes the points it had before a
+    "timestep too small", so a stopped run would otherwise still give a figure.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 3 or time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"run stopped at {time[-1] if time.size else 0:.4g} s, before {stop:.4g} s")
+    if len(currents) != len(references) or not currents:
+        raise MeasureError("currents and references do not pair up")
+    shift = 0.0
+    for current, reference in zip(currents, references):
+        final = float(np.asarray(current, dtype=float)[-1])
+        if not np.isfinite(final) or reference == 0:
+            raise MeasureError("final current is not finite")
+        shift = max(shift, abs(final - reference) / abs(reference))
+    return shift
