@@ -15,7 +15,7 @@ def main():
     swing = 2 * harmonic_amplitudes(time, vout)[0]
 
     wrdata.report("thd_pct", distortion)
-    wrdata.report("vout_pp_mv", swing * 1e3)
+    wrdata.report("swing_mvpp", swing * 1e3)
 
 
 if __name__ == "__main__":

@@ -5,10 +5,12 @@
 .include $ROOT/bench/preamp_fixture.inc
 
 * SIGNAL
-* 1.5 mV at cosine phase from 5 ms, once init has been released and the
-* amplifier has settled; before that the two sources cancel.
-Vsig sig start sin(0 1.5m 10 5m 0 90)
-Vstart start 0 pwl(0 -1.5m 5m -1.5m 5.01m 0)
+* 1.56 mV at cosine phase from 5 ms, once init has been released and the
+* amplifier has settled; before that the two sources cancel. The 4% over
+* 1.5 mV covers the gain lost to the high-pass and the sensor source, so the
+* output reaches 300 mVpp at every corner.
+Vsig sig start sin(0 1.56m 10 5m 0 90)
+Vstart start 0 pwl(0 -1.56m 5m -1.56m 5.01m 0)
 
 .control
 set num_threads=1

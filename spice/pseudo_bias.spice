@@ -3,39 +3,54 @@
 * (preamp_ac, preamp_noise, preamp_thd) set abstol to 1e-15.
 
 * TUNING DIVIDER
-* 10 unit devices share itune, one feeds the replica and the rest the mirrors.
-* The replica then runs at 100 pA, so the loop settles in about a millisecond.
-* Both drain groups sit near 0.5 V, so the split is not skewed by DIBL.
-XDout vgs vcm itune itune sg13_hv_pmos w=0.3u l=20u ng=1
-XDdump dump vcm itune itune sg13_hv_pmos w=0.3u l=20u ng=1 m=9
+* One share of itune sets the replica current, seven feed the follower supply
+* and two pull up the start-up detector. Short units keep the itune node small,
+* so it charges within 0.1 ms of power-up.
+XDout ref vcm itune itune sg13_hv_pmos w=0.3u l=5u ng=1          ; itune/10
+XDdump dump vcm itune itune sg13_hv_pmos w=0.3u l=5u ng=1 m=7
+XDidle idle vcm itune itune sg13_hv_pmos w=0.3u l=5u ng=1 m=2
 XC1 itune vss cparasitic c=20f                                 ; wire
 
 * FOLLOWER SUPPLY
-* 0.9 nA of dump current, mirrored up ten times into vfp; each follower then
-* gets 4.5 nA, far above the replica's 100 pA and the off switches' leakage.
 XNin dump dump vss vss sg13_hv_nmos w=1u l=10u ng=1
-XNmir vfp dump vss vss sg13_hv_nmos w=10u l=10u ng=1
-XPfp vfp vfp avdd avdd sg13_hv_pmos w=2u l=10u ng=1
+XNmir vfp dump vss vss sg13_hv_nmos w=8u l=1u ng=1              ; about 25 nA, short to keep dump fast
+XPfp vfp vfp avdd avdd sg13_hv_pmos w=4u l=10u ng=1             ; a 1u/3u follower source gets about 23 nA
+
+* REFERENCE SINK
+* Mirrors itune/10 down by ten to itune/100, the current of 110 units at the
+* leg density. Small devices keep the ref node fast at 100 pA.
+XNref ref ref vss vss sg13_hv_nmos w=0.3u l=3u ng=1 m=10
+XNsink drain ref vss vss sg13_hv_nmos w=0.3u l=3u ng=1
 
 * REPLICA SECTION
-* 1100 unit devices in eleven groups, diode-connected through the follower
-* shift, take itune/10, so each carries itune/11000 as a leg device does.
-XR1 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR2 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR3 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR4 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR5 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR6 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR7 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR8 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR9 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR10 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
-XR11 gate gate vgs vgs sg13_hv_pmos w=0.3u l=20u ng=1 m=100
+* Saturated with source and well on vcm, so each unit carries itune/11000. The
+* drain sits 0.2 to 0.6 V below vcm, where its junction leaks about 2% at fast.
+XR drain gate vcm vcm sg13_hv_pmos w=0.3u l=20u ng=1 m=110
 
 * REPLICA FOLLOWER
-XFsrc shift vfp avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-XFfol vss vgs shift shift sg13_hv_pmos w=4u l=1u ng=1
-XFdio gate gate shift shift sg13_hv_pmos w=0.3u l=20u ng=1
-XFsnk gate vgs vss vss sg13_hv_nmos w=1u l=10u ng=1
-XCv vgs vss cap_cmim w=11.55u l=11.55u                         ; loop pole
+* The leg follower twenty times over, so the 1.3 pF replica gate follows vgs
+* well above the loop's crossover.
+XFsrc shift vfp avdd avdd sg13_hv_pmos w=1u l=3u ng=1 m=20
+XFfol vss vcm shift shift sg13_hv_pmos w=24u l=1u ng=4 m=20
+XFdio gate gate shift shift sg13_hv_pmos w=0.3u l=20u ng=1 m=20
+XFsnk gate vgs vss vss sg13_hv_nmos w=0.5u l=5u ng=1 m=20
+
+* ERROR AMPLIFIER
+* The drain node integrates the replica current against the reference. The pair
+* steers the tail between the vgs diode and ground, so vgs falls as the drain
+* rises. Crossover is 1.5 to 3 kHz with 45 to 70 degrees at the corners.
+XNr level dump vss vss sg13_hv_nmos w=1u l=10u ng=1
+XPr level level vcm vcm sg13_hv_pmos w=0.5u l=4u ng=1           ; level 0.4 to 0.6 V below vcm
+XPtail tail vfp avdd avdd sg13_hv_pmos w=1u l=3u ng=1 m=8        ; about 180 nA
+XP1 vgs drain tail tail sg13_hv_pmos w=1u l=1u ng=1
+XP2 vss level tail tail sg13_hv_pmos w=1u l=1u ng=1
+XNm vgs vgs vss vss sg13_hv_nmos w=0.5u l=5u ng=1 m=10          ; ten leg sinks
+
+* START-UP ASSIST
+* At power-up the replica drains couple the drain node up with vcm, and the loop
+* can pull it down only with the 10 pA reference. While vgs is idle (its sinks
+* below 20 pA) the detector adds a 50 pA sink to the drain node.
+XNd idle vgs vss vss sg13_hv_nmos w=0.5u l=5u ng=1 m=10
+XNh drain idle assist vss sg13_hv_nmos w=0.3u l=5u ng=1         ; long, so it leaks under 0.1 pA when off
+XNlim assist ref vss vss sg13_hv_nmos w=0.3u l=3u ng=1 m=5
 .ends pseudo_bias
