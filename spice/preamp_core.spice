@@ -122,9 +122,13 @@ XSia2 sa init2 pa2 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSia3 sa init3 pa3 vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * LEGS, SIDE A
-Xlega1 sa pa1 vgs vfp avdd reset1 reset1b avdd vss preamp_leg units=1
-Xlega2 sa pa2 vgs vfp en2 reset2 reset2b avdd vss preamp_leg units=1
-Xlega3 sa pa3 vgs vfp gain1 reset3 reset3b avdd vss preamp_leg units=3
+* The legs join the summing node through a short rppd. With their end devices
+* on the 20 pF node itself, the transient solver left the leg current a few fA
+* off at every step and the high-pass decay stalled.
+XRla sa la vss rppd w=1u l=4u b=0                          ; about 1 kOhm
+Xlega1 la pa1 vgs vfp avdd reset1 reset1b avdd vss preamp_leg units=1
+Xlega2 la pa2 vgs vfp en2 reset2 reset2b avdd vss preamp_leg units=1
+Xlega3 la pa3 vgs vfp gain1 reset3 reset3b avdd vss preamp_leg units=3
 
 * FEEDBACK UNITS, SIDE B
 XCBb1 sb pb1 cap_cmim w=11.55u l=11.55u
@@ -149,7 +153,8 @@ XSib2 sb init2 pb2 vss sg13_hv_nmos w=2u l=0.5u ng=1
 XSib3 sb init3 pb3 vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * LEGS, SIDE B
-Xlegb1 sb pb1 vgs vfp avdd reset1 reset1b avdd vss preamp_leg units=1
-Xlegb2 sb pb2 vgs vfp en2 reset2 reset2b avdd vss preamp_leg units=1
-Xlegb3 sb pb3 vgs vfp gain1 reset3 reset3b avdd vss preamp_leg units=3
+XRlb sb lb vss rppd w=1u l=4u b=0
+Xlegb1 lb pb1 vgs vfp avdd reset1 reset1b avdd vss preamp_leg units=1
+Xlegb2 lb pb2 vgs vfp en2 reset2 reset2b avdd vss preamp_leg units=1
+Xlegb3 lb pb3 vgs vfp gain1 reset3 reset3b avdd vss preamp_leg units=3
 .ends preamp_core

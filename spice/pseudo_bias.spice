@@ -47,10 +47,11 @@ XP2 vss level tail tail sg13_hv_pmos w=1u l=1u ng=1
 XNm vgs vgs vss vss sg13_hv_nmos w=0.5u l=5u ng=1 m=10          ; ten leg sinks
 
 * START-UP ASSIST
-* At power-up the replica drains couple the drain node up with vcm, and the loop
-* can pull it down only with the 10 pA reference. While vgs is idle (its sinks
-* below 20 pA) the detector adds a 50 pA sink to the drain node.
+* The replica drains couple the drain node up with vcm, and the reference alone
+* takes a few hundred microseconds to pull it back, after which vgs jumped up
+* within a microsecond and long-step runs stopped there. While vgs is idle (its
+* sinks below 20 pA) the detector holds the drain node on vss instead, so vgs
+* comes up with the follower supply and the loop settles from above.
 XNd idle vgs vss vss sg13_hv_nmos w=0.5u l=5u ng=1 m=10
-XNh drain idle assist vss sg13_hv_nmos w=0.3u l=5u ng=1         ; long, so it leaks under 0.1 pA when off
-XNlim assist ref vss vss sg13_hv_nmos w=0.3u l=3u ng=1 m=5
+XNh drain idle vss vss sg13_hv_nmos w=0.3u l=5u ng=1           ; long, so it leaks under 0.1 pA when off
 .ends pseudo_bias

@@ -6,14 +6,19 @@ Every inner node (both midpoints and the node between the sections) is now reset
 
 The inner nodes hold a few fF in the schematic, and a leg can move them only with its own 0.1 pA, so the charge that a reset switch leaves when it opens shows for milliseconds. A plain 0.5/0.5 um switch left the node between the sections 570 mV low and the midpoints 20 to 30 mV low 0.6 ms after init fell. Each switch now has a dummy of a third of its width on the inner node, turned on by gates in the core after the switch turns off. A slow vgs also disturbs the midpoints after init falls, because the gate steps against a well that nothing holds.
 
-Inner nodes of the active legs against their summing node 1 ms after the start of the supply ramp, with init high to 0.4 ms, in the power-up transient of the preamplifier (build deck pu.sp), schematic:
+Inner nodes of the active legs against their summing node 1 ms after the start of the supply ramp, with init high to 0.4 ms and a 100 ns init edge, in the power-up transient of the preamplifier (build decks under build/legs2, 1 us maximum step), schematic. The plate column is the plate against the summing node at the same time, and the last column the rise of vcm from 0.4 to 1.2 ms.
 
-| Corner | Gain | Offset range |
-|---|---|---|
-| tt | 40 dB | +1.7 to +4.5 mV |
-| tt | 26 dB | -9.4 to +4.4 mV |
-| slow | 26 dB | -20.7 to +25.7 mV |
-| fast | 40 dB | -30.2 to -26.6 mV |
-| fast | 26 dB | -39.0 to -7.7 mV |
+| Corner | Gain | Inner nodes | Plate | vcm after 0.4 ms |
+|---|---|---|---|---|
+| tt | 40 dB | -0.1 to +2.5 mV | +9.3 mV | +9.1 mV |
+| tt | 26 dB | -10.5 to +2.9 mV | +9.1 mV | +8.7 mV |
+| slow | 40 dB | -5.6 to +15.4 mV | +41.9 mV | +42.6 mV |
+| slow | 26 dB | -11.1 to +26.3 mV | +41.2 mV | +41.7 mV |
+| fast | 40 dB | -41.7 to -31.7 mV | +0.6 mV | +0.3 mV |
+| fast | 26 dB | -46.6 to +2.5 mV | +1.1 mV | +0.2 mV |
 
-Only tt meets a few mV. At fast, vgs is still moving by 7% when init falls at 0.4 ms, and at slow and fast the dummy no longer matches the switch's charge. Open: keep the inner nodes still after init falls at every corner, for example with vgs settled before 0.4 ms and a reset whose charge does not depend on the corner.
+Two causes remain:
+- vcm is still rising when init falls (by 9 mV at tt and 42 mV at slow), because the bias ladder settles over a few hundred microseconds. The outputs, and with them the plates, follow vcm through the CMFB, while the summing nodes keep the level they had at 0.4 ms and move only through the legs. Each leg then carries that difference, and its inner nodes lag behind the share that they should take of it. No change to the legs removes this. vcm must settle before init falls, or init must be held longer.
+- At fast vgs is still 7.5% low when init falls, because the bias loop overshoots at start-up (see the note on the bias settling). The follower sinks then pull the leg gates down by about 70 mV over the next 0.3 ms, and the gates drag the midpoints with them.
+
+Open: settle vgs at fast before 0.4 ms, and keep the inner nodes within a few mV at every corner.

@@ -8,6 +8,6 @@ The legs are now grouped by gain step (unit 1, unit 2, units 3 to 5), one preamp
 |---|---|---|
 | preamp_core | 234 | 182 (62 in the core, 20 in each of six legs) |
 | preamp, without the core | 20 | 20 |
-| pseudo_bias | 20 (1,117 unit devices with m) | 22 (252 with m) |
+| pseudo_bias | 20 (1,117 unit devices with m) | 21 (247 with m) |
 
 The legs would be smaller without the dummies on the inner resets and the unit-1 legs' park devices, which only keep the six legs alike.

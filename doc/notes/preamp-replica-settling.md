@@ -6,16 +6,17 @@ The replica is now a saturated section of 110 units with source and well on vcm 
 
 Two things had to change on the way:
 - At slow the leg followers' sinks took 96% of the source current, so the shift's gain from vgs was 25 times that at tt and the loop went into a limit cycle. The followers are now six times wider and carry about 23 nA, which leaves the sink at about half the source current at slow.
-- At power-up the replica drains couple the drain node up with vcm, and only the 10 pA reference can pull it back. A detector adds a 50 pA sink while vgs is idle.
+- At power-up the replica drains couple the drain node up with vcm, and only the 10 pA reference can pull it back. A detector first added a 50 pA sink while vgs was idle, which let vgs jump up only at 200 to 300 us and stopped long-step runs there. It now holds the drain node on vss while vgs is idle (see the note on the long-step stop).
 
-Power-up transient of the preamplifier (build deck pu.sp with the preamplifier fixture, init high to 0.4 ms as in the channel bench, supply ramp of 10 us), schematic:
+Power-up transient of the preamplifier (preamplifier fixture with init high to 0.4 ms as in the channel bench, supply ramp of 10 us, 1 us maximum step to 1.2 ms, build decks under build/legs2), schematic:
 
-| Corner | Gain | vgs within 1% of final from | vgs at 1 ms against 3 ms |
+| Corner | Gain | vgs within 1% of final from | vgs at 0.4 ms against 1.2 ms |
 |---|---|---|---|
-| tt | 40 dB | 297 us | 0.00002% |
-| tt | 26 dB | 298 us | 0.0000% |
-| slow | 26 dB | 327 us | 0.0002% |
-| fast | 40 dB | 651 us | 0.015% |
-| fast | 26 dB | 654 us | 0.016% |
+| tt | 40 dB | 172 us | +0.02% |
+| tt | 26 dB | 172 us | +0.02% |
+| slow | 40 dB | 165 us | +0.05% |
+| slow | 26 dB | 162 us | +0.05% |
+| fast | 40 dB | 677 us | -7.5% |
+| fast | 26 dB | 681 us | -7.6% |
 
-The slow run at 40 dB stopped at 311 us with "timestep too small" on the bias block's start-up node (xbias.sense), so it gives no figure. pseudo_bias draws 0.58 uA at tt.
+At fast the loop overshoots at start-up and its drain node winds up to vcm, which the 10 pA reference takes a few hundred microseconds to undo. pseudo_bias draws 0.58 uA at tt.

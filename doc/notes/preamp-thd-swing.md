@@ -4,8 +4,8 @@ At slow the THD bench's output reached 294 mVpp, not the 300 mVpp that the thd r
 
 | Corner | thd_pct | swing_mvpp | CPU | Time points |
 |---|---|---|---|---|
-| tt | 0.097 | 310.0 | 10.0 s | 1,608 |
-| slow | 0.119 | 310.7 | 10.9 s | 1,673 |
-| fast | 0.066 | 308.7 | 9.3 s | 1,579 |
+| tt | 0.096 | 310.1 | 11.7 s | 1,595 |
+| slow | 0.108 | 310.8 | 12.7 s | 1,623 |
+| fast | 0.075 | 308.6 | 13.9 s | 1,608 |
 
-Runs: `signoff sim` of the preamp_thd bench with the grouped legs, each corner on one core, schematic.
+Runs: `signoff sim build/legs2/legs2.toml preamp_thd --corner X`, the bench with the circuit under build/legs2 (the committed one, with the legs behind their rppd and the new bias start-up), each corner on one core, schematic.
