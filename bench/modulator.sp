@@ -1,4 +1,4 @@
-* modulator linearity: seven static inputs, 103 clock periods each, counted by bench/modulator.py
+* modulator linearity: seven static inputs, 43 clock periods each, counted by bench/modulator.py
 .param fs={0.06*vdd}
 
 * SUPPLIES
@@ -18,15 +18,15 @@ Vchop chop_s 0 0
 XRchop chop_s chop 0 rppd w=1u l=7.7u b=0
 
 * INPUTS
-* steps of 0.8/3 of full scale, changed in mid-p2, 103 periods apart
-Vinp inp_s 0 pwl(0 {vdd/2-0.4*fs} 53.3775m {vdd/2-0.4*fs} 53.3785m {vdd/2-0.8*fs/3} 104.8775m {vdd/2-0.8*fs/3}
-+ 104.8785m {vdd/2-0.4*fs/3} 156.3775m {vdd/2-0.4*fs/3} 156.3785m {vdd/2} 207.8775m {vdd/2}
-+ 207.8785m {vdd/2+0.4*fs/3} 259.3775m {vdd/2+0.4*fs/3} 259.3785m {vdd/2+0.8*fs/3} 310.8775m {vdd/2+0.8*fs/3}
-+ 310.8785m {vdd/2+0.4*fs})
-Vinn inn_s 0 pwl(0 {vdd/2+0.4*fs} 53.3775m {vdd/2+0.4*fs} 53.3785m {vdd/2+0.8*fs/3} 104.8775m {vdd/2+0.8*fs/3}
-+ 104.8785m {vdd/2+0.4*fs/3} 156.3775m {vdd/2+0.4*fs/3} 156.3785m {vdd/2} 207.8775m {vdd/2}
-+ 207.8785m {vdd/2-0.4*fs/3} 259.3775m {vdd/2-0.4*fs/3} 259.3785m {vdd/2-0.8*fs/3} 310.8775m {vdd/2-0.8*fs/3}
-+ 310.8785m {vdd/2-0.4*fs})
+* steps of 0.8/3 of full scale, changed in mid-p2, 43 periods apart
+Vinp inp_s 0 pwl(0 {vdd/2-0.4*fs} 23.3775m {vdd/2-0.4*fs} 23.3785m {vdd/2-0.8*fs/3}
++ 44.8775m {vdd/2-0.8*fs/3} 44.8785m {vdd/2-0.4*fs/3} 66.3775m {vdd/2-0.4*fs/3} 66.3785m {vdd/2}
++ 87.8775m {vdd/2} 87.8785m {vdd/2+0.4*fs/3} 109.3775m {vdd/2+0.4*fs/3} 109.3785m {vdd/2+0.8*fs/3}
++ 130.8775m {vdd/2+0.8*fs/3} 130.8785m {vdd/2+0.4*fs})
+Vinn inn_s 0 pwl(0 {vdd/2+0.4*fs} 23.3775m {vdd/2+0.4*fs} 23.3785m {vdd/2+0.8*fs/3}
++ 44.8775m {vdd/2+0.8*fs/3} 44.8785m {vdd/2+0.4*fs/3} 66.3775m {vdd/2+0.4*fs/3} 66.3785m {vdd/2}
++ 87.8775m {vdd/2} 87.8785m {vdd/2-0.4*fs/3} 109.3775m {vdd/2-0.4*fs/3} 109.3785m {vdd/2-0.8*fs/3}
++ 130.8775m {vdd/2-0.8*fs/3} 130.8785m {vdd/2-0.4*fs})
 * preamp output impedance
 XRinp inp_s inp 0 rppd w=1u l=7.7u b=0
 XRinn inn_s inn 0 rppd w=1u l=7.7u b=0
@@ -58,11 +58,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s) i(Vpg) i(Vint) i(Vcmp)
-tran 5u 362.2625m 0 1u uic
+tran 5u 152.2625m 0 1u uic
 
-meas tran idd_pg avg i(Vpg) from=300m to=310m
-meas tran idd_int avg i(Vint) from=300m to=310m
-meas tran idd_cmp avg i(Vcmp) from=300m to=310m
+meas tran idd_pg avg i(Vpg) from=140m to=150m
+meas tran idd_int avg i(Vint) from=140m to=150m
+meas tran idd_cmp avg i(Vcmp) from=140m to=150m
 let idd_phase_ua = idd_pg * 1e6
 let idd_integrator_ua = idd_int * 1e6
 let idd_comparator_ua = idd_cmp * 1e6

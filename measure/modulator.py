@@ -15,7 +15,7 @@ def rising_edges(time, clock, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def counted_windows(time, clock, up, down, vint, vdiff, periods=100, skip=2, guard=1e-6):
+def counted_windows(time, clock, up, down, vint, vdiff, periods=40, skip=2, guard=1e-6):
     """Split the run into windows of constant input and count each as the counter would.
 
     up, down, vint and vdiff are read guard seconds before each clk rising edge. A window
@@ -88,10 +88,15 @@ def pulse_step(decisions, vint_steps):
     return step
 
 
-def linearity(time, clock, up, down, vint, vdiff, periods=100, skip=2):
-    """INL in % of the pulse limit, pulse step (V) and full scale (V differential)."""
+def linearity(time, clock, up, down, vint, vdiff, periods=40, skip=2, windows=None):
+    """INL in % of the pulse limit, pulse step (V) and full scale (V differential).
+
+    windows, when given, is the number of static inputs the run must hold in full.
+    """
     inputs, counts, starts, ends, decisions, steps = counted_windows(
         time, clock, up, down, vint, vdiff, periods, skip)
+    if windows is not None and inputs.size != windows:
+        raise MeasureError(f"{inputs.size} complete windows of {periods} periods, expected {windows}")
     step = pulse_step(decisions, steps)
     corrected = counts + (ends - starts) / step
     slope, offset = np.polyfit(inputs, corrected, 1)

@@ -16,9 +16,10 @@ FULL_SCALE = 0.198
 STEP = 0.33
 THRESHOLD = 0.2
 LEVELS = np.linspace(-0.8, 0.8, 7) * FULL_SCALE
+PERIODS = 40
 
 
-def ideal_run(levels=LEVELS, per_level=103, bow=0.0, grid=5e-6, dvdd=1.2):
+def ideal_run(levels=LEVELS, per_level=PERIODS + 3, bow=0.0, grid=5e-6, dvdd=1.2):
     """Waveforms of a first-order three-level modulator, sampled as the bench writes them.
 
     bow adds bow * x**2 / FULL_SCALE to the integrated input, so the density is u + bow u**2.
@@ -71,7 +72,7 @@ class KnownAnswer(unittest.TestCase):
 
     def test_corrected_counts_match_the_density(self):
         result = modulator.linearity(*ideal_run())
-        expected = 100 * result["inputs"] / FULL_SCALE
+        expected = PERIODS * result["inputs"] / FULL_SCALE
         np.testing.assert_allclose(result["corrected"], expected, atol=0.02)
         # the residue correction does real work here, so a swapped sign can't pass
         self.assertGreater(np.max(np.abs(result["counts"] - expected)), 0.1)
@@ -79,7 +80,7 @@ class KnownAnswer(unittest.TestCase):
     def test_swapped_correction_sign_is_caught(self):
         inputs, counts, starts, ends, decisions, steps = modulator.counted_windows(*ideal_run())
         step = modulator.pulse_step(decisions, steps)
-        expected = 100 * inputs / FULL_SCALE
+        expected = PERIODS * inputs / FULL_SCALE
         right = counts + (ends - starts) / step
         wrong = counts - (ends - starts) / step
         self.assertLess(np.max(np.abs(right - expected)), 0.02)
@@ -98,11 +99,42 @@ class KnownAnswer(unittest.TestCase):
 
     def test_positive_input_counts_up(self):
         result = modulator.linearity(*ideal_run())
-        self.assertGreater(result["counts"][-1], 50)
-        self.assertLess(result["counts"][0], -50)
+        self.assertGreater(result["counts"][-1], 0.7 * PERIODS)
+        self.assertLess(result["counts"][0], -0.7 * PERIODS)
+
+    def test_forty_periods_read_full_scale(self):
+        result = modulator.linearity(*ideal_run(), windows=7)
+        self.assertEqual(result["inputs"].size, 7)
+        self.assertAlmostEqual(result["fullscale_v"] / FULL_SCALE, 1.0, delta=0.01)
+        np.testing.assert_allclose(result["inputs"], LEVELS, rtol=1e-6)
+
+    def test_forty_agree_with_a_hundred(self):
+        short = modulator.linearity(*ideal_run(bow=0.02))
+        long = modulator.linearity(*ideal_run(per_level=103, bow=0.02), periods=100)
+        self.assertAlmostEqual(short["inl_pct"] / expected_inl(0.02), 1.0, delta=0.1)
+        self.assertAlmostEqual(short["inl_pct"] / long["inl_pct"], 1.0, delta=0.1)
+        self.assertAlmostEqual(short["fullscale_v"] / long["fullscale_v"], 1.0, delta=0.01)
+
+    def test_uncorrected_count_is_not_enough(self):
+        # without the end residue a 40-period count is off by up to a pulse
+        inputs, counts, starts, ends, decisions, steps = modulator.counted_windows(*ideal_run())
+        expected = PERIODS * inputs / FULL_SCALE
+        self.assertGreater(np.max(np.abs(counts - expected)), 0.3)
 
 
 class BadInput(unittest.TestCase):
+    def test_short_windows_fail(self):
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(*ideal_run(per_level=PERIODS + 2))
+
+    def test_missing_input_fails(self):
+        time, clock, up, down, vint, vdiff = ideal_run()
+        keep = time < time[-1] - 10 * PERIOD
+        run = [item[keep] for item in (time, clock, up, down, vint, vdiff)]
+        self.assertEqual(modulator.linearity(*run)["inputs"].size, 6)
+        with self.assertRaises(wrdata.MeasureError):
+            modulator.linearity(*run, windows=7)
+
     def test_short_run_fails(self):
         run = [item[:2000] for item in ideal_run()]
         with self.assertRaises(wrdata.MeasureError):
