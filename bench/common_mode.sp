@@ -3,6 +3,7 @@
 .param gsel1=0 gsel0=0 isel=0
 .option abstol=1e-15 gmin=1e-18
 .include $ROOT/bench/preamp_fixture.inc
+.include $ROOT/bench/preamp_op_aid.inc
 Vsig sig 0 dc 0 ac 1
 
 .control

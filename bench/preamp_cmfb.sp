@@ -3,11 +3,15 @@
 .param gsel1=0 gsel0=0 isel=0
 .option abstol=1e-15 gmin=1e-18
 .include $ROOT/bench/preamp_fixture.inc
+.include $ROOT/bench/preamp_op_aid.inc
 Vsig sig 0 dc 0
 
-* The loop is broken inside the preamp, between the outputs and every element
-* on the CM sense node cms. Both probes are driven in phase, so the CMFB loop
-* opens while the differential loop through CB stays closed.
+* The loop is broken inside the preamp, between the CMFB diode node vc and the
+* four load gates. Both CMFB inputs reach vc, and the reference input matters
+* because the sampling load and the parked plates tie the outputs to vcm. A
+* break on the sense side alone leaves that path closed, with a gain above 1
+* from a few Hz to a few kHz, and the probe then reads a loop that looks like
+* positive feedback.
 
 .control
 set num_threads=1
@@ -16,19 +20,16 @@ set wr_vecnames
 shell python3 $ROOT/bench/preamp_loop.py split common run.sp preamp_cmfb_split.sp
 source preamp_cmfb_split.sp
 
-alter v.xpre.vloop_p acmag=1
-alter v.xpre.vloop_n acmag=1
+alter v.xpre.vloop_c acmag=1
 ac dec 20 1 1g
-let v1 = (v(xpre.loop_p) + v(xpre.loop_n)) / 2
-let i1 = (i(v.xpre.vloop_p) + i(v.xpre.vloop_n)) / 2
+let v1 = v(xpre.loop_c)
+let i1 = i(v.xpre.vloop_c)
 wrdata preamp_cmfb_v.txt v1 i1
-alter v.xpre.vloop_p acmag=0
-alter v.xpre.vloop_n acmag=0
-alter i.xpre.iloop_p acmag=1
-alter i.xpre.iloop_n acmag=1
+alter v.xpre.vloop_c acmag=0
+alter i.xpre.iloop_c acmag=1
 ac dec 20 1 1g
-let v2 = (v(xpre.loop_p) + v(xpre.loop_n)) / 2
-let i2 = (i(v.xpre.vloop_p) + i(v.xpre.vloop_n)) / 2
+let v2 = v(xpre.loop_c)
+let i2 = i(v.xpre.vloop_c)
 wrdata preamp_cmfb_i.txt v2 i2
 .endc
 .end

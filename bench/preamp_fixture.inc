@@ -35,15 +35,3 @@ XCsp outp vcm cap_cmim w=25.82u l=25.82u
 XCsn outn vcm cap_cmim w=25.82u l=25.82u
 XWp outp 0 cparasitic c=20f
 XWn outn 0 cparasitic c=20f
-
-* OPERATING POINT AID
-* ngspice finds no operating point of the legs inside the closed loop (Newton,
-* gmin and source stepping all fail, and .nodeset crashes it with the kit's
-* OSDI models). Each summing node therefore gets a DC path to its unit-1
-* plate through 1e18 H, over 6e15 Ohm at 1 mHz and 1e4 times a leg, so no AC,
-* noise or transient result moves. gshunt adds 1e-15 S to every node, 0.1% of
-* a leg. With this aid the operating point is found at 40 and 34 dB, not yet
-* at 26 dB.
-Lop_a xpre.xcore.sa xpre.xcore.pa1 1e18
-Lop_b xpre.xcore.sb xpre.xcore.pb1 1e18
-.option gshunt=1e-15

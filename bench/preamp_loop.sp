@@ -3,6 +3,7 @@
 .param gsel1=0 gsel0=0 isel=0
 .option abstol=1e-15 gmin=1e-18
 .include $ROOT/bench/preamp_fixture.inc
+.include $ROOT/bench/preamp_op_aid.inc
 Vsig sig 0 dc 0
 
 * The loop is broken inside the preamp, between the OTA outputs and the
@@ -20,20 +21,42 @@ source preamp_loop_split.sp
 
 foreach init 0 1
   foreach setting 100 50 20
-    if $setting = 100
-      alterparam gsel1=0
-      alterparam gsel0=0
-    end
+    set g1 = 0
+    set g0 = 0
     if $setting = 50
-      alterparam gsel1=0
-      alterparam gsel0=1
+      set g0 = 1
     end
     if $setting = 20
-      alterparam gsel1=1
-      alterparam gsel0=0
+      set g1 = 1
     end
+    alterparam gsel1=$g1
+    alterparam gsel0=$g0
     alterparam isel=$init
     reset
+
+    * START FROM POWER-UP
+    * With init high the operating point fails from any start, including the
+    * init-low solution. A 400 us power-up with init held high gives the start,
+    * and the first Newton run then needs more than the default 100 iterations.
+    * The transient serves as a start only, so the aid may stay in the circuit.
+    if $init = 1
+      tran 2u 400u 0 5u uic
+      wrnodev preamp_loop_nodes.txt
+      shell python3 $ROOT/bench/preamp_loop.py start preamp_loop_split.sp preamp_loop_nodes.txt preamp_loop_start.sp
+      source preamp_loop_start.sp
+      alterparam gsel1=$g1
+      alterparam gsel0=$g0
+      alterparam isel=1
+      reset
+    end
+
+    * OPERATING POINT CHECK
+    * A failed operating point still lets the AC run, so the post checks the
+    * output common mode
+    op
+    let outcm = (v(outp) + v(outn)) / 2
+    wrdata preamp_loop_{$setting}_{$init}_op.txt outcm
+
     alter v.xpre.vloop_p acmag=1
     alter v.xpre.vloop_n acmag=1
     alter v.xpre.vloop_n acphase=180

@@ -4,6 +4,7 @@
 .option abstol=1e-15 gmin=1e-18
 .option sparse
 .include $ROOT/bench/preamp_fixture.inc
+.include $ROOT/bench/preamp_op_aid.inc
 Vsig sig 0 dc 0 ac 1
 
 .control

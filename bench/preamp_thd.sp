@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sig)
-tran 0.5m 0.505 0 0.5m uic
+tran 0.5m 0.505 0 0.25m uic
 let vout = v(outp) - v(outn)
 let vsig = v(sig)
 wrdata preamp_thd.txt vout vsig
