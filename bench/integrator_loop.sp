@@ -2,9 +2,10 @@
 .include $ROOT/spice/integrator.spice
 
 * SUPPLIES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Von on 0 {vdd}
+* The ramps serve the power-up run that gives the operating point its start
+Vavdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
+Von on 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * BIAS
 Xbias avdd 0 isens_a isens_b ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
@@ -54,8 +55,20 @@ XCdn down 0 cparasitic c=25f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* START FROM POWER-UP
+* ngspice finds no operating point of the bias block here from a cold start.
+* A 400 us power-up, its node voltages as .nodeset lines, and op converges.
+tran 2u 400u 0 5u uic
+wrnodev integrator_loop_nodes.txt
+shell python3 $ROOT/bench/integrator_loop.py start run.sp integrator_loop_nodes.txt integrator_loop_start.sp
+source integrator_loop_start.sp
 op
-print v(vint) v(sum)
+let vint_op = v(vint)
+let sum_op = v(sum)
+let vcm_op = v(vcm)
+wrdata integrator_loop_op.txt vint_op sum_op vcm_op
+
 alter Vprobe acmag=1
 alter Iprobe acmag=0
 ac dec 40 1 1g

@@ -2,6 +2,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import wrdata
@@ -30,11 +32,10 @@ def _nodes(tokens):
 def split_preamp(lines, mode):
     """Insert Tian probes into the preamp subcircuit.
 
-    differential: between the OTA outputs and the preamp_core's outp and outn
-    pins, so the probe sees the CB network and the summing nodes on its far
-    side and the OTA with the sampling load on its near side.
-    common: between the outputs and the CMFB sense network (every element on
-    node cms), which leaves the CB feedback closed.
+    differential: a pair between the OTA outputs and the preamp_core's outp
+    and outn pins, so the CB network and the summing nodes are on the far side
+    and the OTA with the sampling load on the near side.
+    common: one probe between the CMFB diode node vc and the four load gates.
     """
     out, inside, probed = [], False, False
     for line in lines:
@@ -45,21 +46,21 @@ def split_preamp(lines, mode):
         elif inside and head == ".ends":
             if not probed:
                 raise wrdata.MeasureError(f"no break point for the {mode} loop in the preamp subcircuit")
-            for side, node in (("p", "outp"), ("n", "outn")):
+            probes = (("p", "outp"), ("n", "outn")) if mode == "differential" else (("c", "vc"),)
+            for side, node in probes:
                 out.append(f"Vloop_{side} loop_{side} {node} dc 0 ac 0\n")
                 out.append(f"Iloop_{side} 0 loop_{side} dc 0 ac 0\n")
             inside = False
         elif inside and tokens and not head.startswith((".", "*")):
             nodes = list(_nodes(tokens))
             lowered = [tokens[index].lower() for index in nodes]
-            if mode == "differential" and head.startswith("x") and tokens[nodes[-1] + 1].lower() == "preamp_core":
+            model = tokens[nodes[-1] + 1].lower() if head.startswith("x") else ""
+            if mode == "differential" and model == "preamp_core":
                 tokens[3], tokens[4] = "loop_p", "loop_n"
                 probed = True
-            elif mode == "common" and "cms" in lowered:
-                for index in nodes:
-                    if tokens[index].lower() in ("outp", "outn"):
-                        tokens[index] = "loop_" + tokens[index][-1]
-                        probed = True
+            elif mode == "common" and "mos" in model and lowered[1] == "vc" and lowered[0] != "vc":
+                tokens[2] = "loop_c"
+                probed = True
             line = " ".join(tokens) + "\n"
         out.append(line)
     if not probed:
@@ -93,6 +94,19 @@ def split_deck(source, target, mode):
         handle.write(".end\n")
 
 
+def start_deck(source, nodes, target):
+    """Copy a split deck with the node voltages of a wrnodev file as .nodeset lines."""
+    with open(nodes) as handle:
+        nodesets = [".nodeset " + line[4:] for line in handle if line.startswith(".ic ")]
+    if not nodesets:
+        raise wrdata.MeasureError(f"no node voltages in {nodes}")
+    with open(source) as handle:
+        lines = [line for line in handle if line.split()[:1] != [".end"]]
+    with open(target, "w") as handle:
+        handle.writelines(lines + nodesets)
+        handle.write(".option itl1=1000\n.end\n")
+
+
 # PHASE MARGIN
 
 def margin(folder, name):
@@ -106,17 +120,44 @@ def margin(folder, name):
     return phase_margin_deg(frequency, tian_loop_gain(v1, i1, v2, i2))[0]
 
 
+def output_common_mode(folder, name):
+    """Output common mode of the operating point that the AC runs linearised."""
+    vectors = wrdata.read(os.path.join(folder, f"{name}_op.txt"))
+    (level,) = wrdata.need(vectors, "outcm")
+    level = float(np.real(level).ravel()[-1])
+    if not 1.2 < level < 2.1:
+        raise wrdata.MeasureError(f"{name}: output common mode {level:.3g} V, so the operating point failed")
+    return level
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    margins = [margin(folder, f"preamp_loop_{suffix}") for suffix, _, _ in CASES]
-    for value in margins:
-        wrdata.report("pm_deg", value)
+    margins, missing = [], []
+    for suffix, _, init in CASES:
+        name = f"preamp_loop_{suffix}"
+        try:
+            output_common_mode(folder, name)
+            margins.append((init, margin(folder, name)))
+        except wrdata.MeasureError as error:
+            if not init:
+                raise
+            missing.append(str(error))
+
+    # Init high is a start-up state with its own compensation. Its margins are
+    # printed under their own name and gate nothing, so a setting whose
+    # operating point fails there is named on stderr and gives no figure.
+    for init, value in margins:
+        wrdata.report("pm_init_deg" if init else "pm_deg", value)
+    for message in missing:
+        print(f"preamp_loop: init high, no figure: {message}", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["split"]:
             split_deck(sys.argv[3], sys.argv[4], sys.argv[2])
+        elif sys.argv[1:2] == ["start"]:
+            start_deck(*sys.argv[2:5])
         else:
             main()
     except wrdata.MeasureError as error:

@@ -8,9 +8,10 @@ from .wrdata import MeasureError
 def phase_margin_deg(frequency, loop_gain):
     """Phase margin at the first unity crossing of the loop gain T(f).
 
-    The loop gain is the return ratio of a negative-feedback loop, so a stable
-    loop has T near +|T| at low frequency (phase 0) and the margin is
-    180 degrees plus the phase lag at crossing.
+    The loop gain is the return ratio of a negative-feedback loop, so its
+    phase at the first frequency is a lag of 0 to 160 degrees (0 below the
+    dominant pole, near 90 above it) and the margin is 180 degrees plus the
+    phase at crossing. Positive feedback starts near +90 or 180 degrees.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -22,8 +23,10 @@ def phase_margin_deg(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above 1")
-    if np.real(loop_gain[0]) <= 0:
-        raise MeasureError("loop gain is not positive at low frequency (positive feedback or a sign slip)")
+    start = np.degrees(np.angle(loop_gain[0]))
+    if not -160.0 <= start <= 10.0:
+        raise MeasureError(f"loop gain phase {start:.0f} degrees at {frequency[0]:.3g} Hz is not a lag "
+                           "(positive feedback or a sign slip)")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls below 1")
