@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,7 +10,12 @@ from measure import loop, wrdata
 
 
 def start_deck(source, nodes, target):
-    """Copy a composed deck without its control block, with the node voltages of a wrnodev file as .nodeset lines."""
+    """Copy a composed deck without its control block, with the node voltages of a wrnodev file as .nodeset lines.
+
+    The supply ramps are dropped, so that ngspice's own transient operating
+    point, the last fallback, ramps the supplies to their DC values instead of
+    holding them at their time-zero value of 0 V.
+    """
     with open(nodes) as handle:
         nodesets = [".nodeset " + line[4:] for line in handle if line.startswith(".ic ")]
     if not nodesets:
@@ -21,7 +27,7 @@ def start_deck(source, nodes, target):
             if head == ".control":
                 control = True
             elif not control and head != ".end":
-                lines.append(line)
+                lines.append(re.sub(r"\s+pwl\s*\([^)]*\)", "", line, flags=re.IGNORECASE))
             elif head == ".endc":
                 control = False
     with open(target, "w") as handle:

@@ -58,11 +58,14 @@ set wr_vecnames
 
 * START FROM POWER-UP
 * ngspice finds no operating point of the bias block here from a cold start.
-* A 400 us power-up, its node voltages as .nodeset lines, and op converges.
+* A 400 us power-up, its node voltages as .nodeset lines, and op converges at
+* tt and fast. At slow it still fails, and the transient operating point, run
+* for 4 ms from supplies without their ramps, gives the point instead.
 tran 2u 400u 0 5u uic
 wrnodev integrator_loop_nodes.txt
 shell python3 $ROOT/bench/integrator_loop.py start run.sp integrator_loop_nodes.txt integrator_loop_start.sp
 source integrator_loop_start.sp
+optran 1 1 1 2u 4m 0
 op
 let vint_op = v(vint)
 let sum_op = v(sum)
