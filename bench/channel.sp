@@ -11,12 +11,11 @@ Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 
 * SENSORS
 * The active sensor steps by 0.05% (50 Ohm) while ref is high, so its node
-* moves 0.5 mV in phase with ref.
+* moves 0.5 mV in phase with ref. The modulation source is with the clocks below.
 Rsense_a ina sense_a r='100k*(1+0.0005*v(modulation))'
 Vsense_a sense_a 0 0
 Rsense_b inb sense_b 100k
 Vsense_b sense_b 0 0
-Vmodulation modulation 0 pulse(0 1 1m 100n 100n 49.9999m 100m)
 
 * TUNING CURRENT
 Itune 0 itune 1n
@@ -28,13 +27,14 @@ XRgain0 gain0 0 0 rppd w=1u l=38u b=0
 Vinit init_source 0 pwl(0 0 10u {vdd} 0.4m {vdd} 0.4001m 0)
 XRinit init_source init 0 rppd w=1u l=38u b=0
 
-* CLOCK, RESET AND REFERENCE
-* clk falls at 0.5 ms and every 0.5 ms after, so ref rises at 1.0 ms on a falling edge.
-Vclk clk_source 0 pulse(0 {dvdd} 0.25m 100n 100n 249.9u 500u)
+* CLOCK, RESET, REFERENCE AND MODULATION
+* clk falls at 0.5 ms and every 0.5 ms after, so ref rises at 1.0 ms on a falling
+* edge. The sources are written out edge by edge, each 100 ns edge in four pieces:
+* on one straight ramp the solver's step grew to 40 ns, across the input
+* inverters' switching point, and runs stopped there with a nan iterate.
+.include $ROOT/bench/channel_sources.inc
 XRclk clk_source clk 0 rppd w=1u l=3.6u b=0
-Vrst rst_source 0 pwl(0 0 0.5m 0 0.5001m {dvdd})
 XRrst rst_source rst_n 0 rppd w=1u l=3.6u b=0
-Vref ref_source 0 pulse(0 {dvdd} 1m 100n 100n 49.9999m 100m)
 XRref ref_source ref 0 rppd w=1u l=3.6u b=0
 
 * CHANNEL
@@ -58,9 +58,9 @@ Acounter_out [dchop dvalid dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4
 * chop leaves the counter through a real 1.2 V output cell.
 Xchop_driver chop chop_cell dvdd 0 sg13g2_buf_2
 
-* A 1 us maximum step with trtol=1 runs through every clock edge, where
-* looser settings stop with "timestep too small". The run starts from zero
-* supplies with uic, because ngspice finds no operating point for the whole.
+* The run starts from zero supplies with uic, because ngspice finds no
+* operating point for the whole. Looser settings than trtol=1 and the
+* project's reltol stopped at clock edges.
 .option trtol=1
 
 .control
@@ -70,7 +70,7 @@ set wr_vecnames
 save i(vavdd) i(vdvdd) i(vsense_a) i(vsense_b) v(valid) v(chop)
 + v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xchannel.outp) v(xchannel.outn) v(xchannel.vint) v(up) v(down)
-tran 5u 205m 0 1u uic
+tran 5u 205m 0 10u uic
 let charge_avdd = -integ(i(vavdd))
 let charge_dvdd = -integ(i(vdvdd))
 let charge_sense_a = integ(i(vsense_a))

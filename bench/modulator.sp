@@ -10,9 +10,9 @@ Vint avdd avdd_int 0
 Vcmp avdd avdd_cmp 0
 
 * CLOCK, RESET AND CHOP
-Vclk clk_s 0 pulse(0 {dvdd} 252.5u 100n 100n 249.9u 500u)
+* written out edge by edge, each 100 ns edge in four pieces, as in the channel bench
+.include $ROOT/bench/modulator_sources.inc
 XRclk clk_s clk 0 rppd w=1u l=7.7u b=0
-Vrst rst_s 0 pulse(0 {dvdd} 100u 100n 100n 1 2)
 XRrst rst_s rst_n 0 rppd w=1u l=7.7u b=0
 Vchop chop_s 0 0
 XRchop chop_s chop 0 rppd w=1u l=7.7u b=0
@@ -49,8 +49,7 @@ XCup_w up 0 cparasitic c=20f
 XCdn_ff down 0 cparasitic c=5f
 XCdn_w down 0 cparasitic c=20f
 
-* a tight step and trtol=1 get the latches through their edges, where the default stops on
-* a timestep too small
+* trtol=1, as in the channel bench, whose co-simulated counter sets it
 .option trtol=1
 
 .control
@@ -58,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s) i(Vpg) i(Vint) i(Vcmp)
-tran 5u 152.2625m 0 1u uic
+tran 5u 152.2625m 0 10u uic
 
 meas tran idd_pg avg i(Vpg) from=140m to=150m
 meas tran idd_int avg i(Vint) from=140m to=150m
