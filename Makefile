@@ -17,7 +17,7 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # MINUTES raises the benches' time limit in a copy of the configuration, for
-# the channel and modulator runs that CI stops at 30 minutes.
+# runs longer than the limits that CI gives them.
 sim: build
 ifdef MINUTES
 	sed 's/^minutes = .*/minutes = $(MINUTES)/' $(CONFIG) > build/sim.toml

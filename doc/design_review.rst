@@ -21,13 +21,13 @@ Plan review
      - blocker
      - Two balanced sections a leg, gates and wells following their own midpoint through a source follower, so each device sees a quarter of the swing at constant Vsg. fc lowered to 0.7 Hz.
      - row thd at every corner
-     - met on the schematic at tt, slow and fast: 0.085 to 0.216% (preamp_thd, CI run on a clean clone)
+     - met on the schematic at tt, slow and fast: 0.096, 0.108 and 0.075% at 308.6 to 310.8 mVpp (preamp_thd, signoff sim)
    * - 2
      - Input noise. The sensor sources were budgeted as thermal noise only. Their rppd and PMOS flicker noise take the total to 560 to 610 nV/rtHz at the fast corner.
      - blocker
      - About 80 kOhm of rppd 5 um wide and source PMOS of 3000 um2 each, OTA pair of about 2500 um2, both flicker lines and the noise gain of 1.45 in the budget.
      - row input_noise
-     - open: sensor sources of 9000 um2 and an input pair of 4000 um2 are in, but the noise bench finds no operating point (doc/notes/preamp-operating-point.md)
+     - met on the schematic: 315, 290 and 365 nV/rtHz at tt, slow and fast (preamp_noise, signoff sim)
    * - 3
      - Model agreement. A model that turns 0.05% into volts at a nominal 10 uA misses the corner spread of the sensor current (+26% at fast), so the model count is 26% low.
      - blocker
@@ -51,13 +51,13 @@ Plan review
      - minor
      - One sequence for bench and model: rst_n rises at 0.5 ms, ref first rises at 1.0 ms on a falling clock edge, the window opens on the first synchronised rise, and the run ends 2 ms after valid (205 ms).
      - channel bench prints valid_ms, counter_tb releases reset at many reference phases
-     - met at tt: the channel bench gives valid at 202.25 ms inside the 205 ms run, and counter_tb releases reset at many reference phases
+     - met: the channel bench gives valid at 202.25 ms inside the 205 ms run at tt, slow and fast, and counter_tb releases reset at many reference phases
    * - 7
      - CI time. Full block reruns inside the channel bench and a model fault graded on the channel take about 270 CPU-minutes.
      - major
      - The model reruns only short block runs, and faults are graded on short rows, never on the channel.
      - CI run time
-     - open: the channel and modulator runs exceed the CI limit with CI's ngspice build and are stopped at 30 minutes (doc/notes/channel-run-time.md)
+     - partly: no fault is graded on the channel; the channel itself takes about 58 minutes of CPU a corner, the longest job of CI (doc/notes/channel-run-time.md)
 
 Second review
 -------------
@@ -77,7 +77,7 @@ Second review
      - major
      - At each synchronised reference edge the integrator reverses Cint instead of shorting it, between the last pulse counted with the old sign and the first counted with the new one. The residue then carries over with the right sign and only the two end residues reach the count. The counter drives a level (chop) that toggles at each synchronised edge, and the phase generator moves it to the Cint switches inside p1.
      - channel bench, counter_tb
-     - built in the counter, phase generator and integrator; the channel at tt counts 52 (faster ngspice build). The dead zone itself is not yet shown gone by a run, which needs the model
+     - built in the counter, phase generator and integrator; the channel counts 50, 52 and 53 at tt, slow and fast (schematic, signoff sim). The dead zone itself is not yet shown gone by a run, which needs the model
    * - S2
      - Reset released while ref is high. A synchroniser reset to 0 shows a rise that never happened, so the first window is 160 ms instead of 200 ms and the count is 20% low with valid asserted.
      - major
@@ -89,7 +89,7 @@ Second review
      - major
      - Extra compensation is switched in while init is high.
      - preamp_loop prints a margin for each gain with init high as well
-     - designed in (a second Miller capacitor switched by init), not yet shown: the loop benches have no operating point, and no power-up bench releases init at every gain
+     - partly: preamp_loop prints init-high margins of 56.7 and 57.8 degrees at tt (40 and 34 dB) and 51.5 to 53.4 at fast; 26 dB at tt and every setting at slow find no operating point, and no power-up bench releases init at every gain
    * - S4
      - A bias block that never starts passes bias_startup, because the end of the run is taken as final.
      - major
@@ -102,3 +102,137 @@ Second review
      - gain_error_db and model_error_pct are absolute values.
      - tests of the gain measurement with an error of -1 dB
      - fixed for gain_error_db (tests/test_preamp_measure.py reads a gain 1 dB low as 1.0); model_error_pct comes with the model
+
+Review of the first landing
+---------------------------
+
+The landed design was read and run again at tt and slow. These cases came out of it, and the revised plan (R1 to R3) was reviewed once more by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - Simulation cost. The channel spent about 2,000 points a clock period and 11 to 15 ms a point with 523 MOS, so the 205 ms run needs hours, and a maximum step above 1 us or looser tolerances stopped at a clock edge with a Newton iterate turned into NaN.
+     - blocker
+     - Legs grouped by gain step (preamp_core 234 to 182 MOS), a phase generator with gate delays in place of RC delays (100 to 86 MOS), and every source edge of the benches in four pieces, so that a 10 us maximum step runs through every clock edge.
+     - channel CPU time in the CI log; the 6 ms profiles and the whole runs in doc/notes/channel-run-time.md
+     - partly: the channel runs 205 ms at tt, slow and fast in about 58 minutes of CPU and about 740 points a clock period (counts 50, 52, 53), inside CI's 80 minutes but about twice the budget
+   * - L2
+     - Floating nodes. At 40 dB the parked units' legs, midpoints, follower sources and gates had no DC path. In the slow-corner operating point the parked follower sources sat near 0 V, and .noise read a noise gain of 5e-6.
+     - blocker
+     - A parked leg has its gates on avdd and every inner node reset to its plate, which sits on vcm. The same resets hold the inner nodes on the plate while init is high.
+     - preamp_noise at every corner (noise gain about 99 at 40 dB)
+     - fixed on the schematic: preamp_noise reads a noise gain of 98.8 to 99.5 at tt, slow and fast
+   * - L3
+     - No operating point. preamp_noise, preamp_loop, preamp_cmfb, integrator_loop and common_mode printed no figure.
+     - blocker
+     - The small-signal benches carry the operating-point aid of bench/preamp_op_aid.inc (1e18 H from each summing node to its unit-1 plate), which the transient benches no longer include. An operating point from a power-up transient is the next step.
+     - the five small-signal benches at every corner
+     - partly: input_noise and integrator_stability are met at tt, slow and fast; preamp_loop prints at tt and fast but finds no operating point at slow; preamp_cmfb prints 15.3, 18.5 and 11.9 degrees, a circuit miss (signoff/pending); common_mode needs its mismatch samples
+   * - L4
+     - Run labels. Figures were credited to a faster ngspice build. The machine has one ngspice, and run times differ only by load.
+     - major
+     - Every figure names the run that made it and says schematic.
+     - README, notes and signoff/pending
+     - fixed
+   * - L5
+     - preamp_ac. The slow corner did not finish in an hour, and six of eight mismatch samples gave no corner.
+     - major
+     - With the grouped legs, and a short rppd between each summing node and its legs, the step response decays cleanly. The bench takes about 90 s of CPU a corner.
+     - rows gain_error, highpass_corner, gain_error_mismatch
+     - fixed at tt, slow and fast on the schematic (fc 0.71 to 0.74 Hz); the mismatch samples are recorded in the README
+   * - L6
+     - Leg netlist. One leg section was written out twenty times by hand.
+     - minor
+     - One leg subcircuit, preamp_leg, serves all six legs.
+     - spice/preamp_core.spice
+     - fixed
+   * - L7
+     - Leg bias start-up. The replica's gate node took 40 to 60 ms to settle, so the legs were nearly off for the first 30 to 40 ms of the count window, and init left the midpoints 0.9 V from the summing node at slow.
+     - major
+     - A saturated replica of 110 units in a loop with an error amplifier, and init resets every inner leg node to its plate.
+     - power-up transients of the preamplifier (doc/notes/preamp-replica-settling.md, doc/notes/preamp-leg-midpoint.md)
+     - partly: vgs settles within 1% in 165 to 172 us at tt and slow but 677 us at fast, and at 1 ms the inner nodes still sit up to 26 mV (slow) and 47 mV (fast) from their summing node, because vcm still rises after init falls; no row holds it yet
+   * - L8
+     - THD stimulus. At slow the output swing was 294 mVpp, not 300.
+     - minor
+     - 1.56 mV input, and the bench prints the swing it reached.
+     - project row thd_swing at every corner
+     - fixed: 308.6 to 310.8 mVpp at tt, slow and fast
+   * - R1
+     - Simulation cost budget of the revised plan did not close at 1 us maximum step.
+     - major
+     - A longer maximum step once the fragile node is mended.
+     - channel CPU time in the CI log
+     - open, as L1
+   * - R2
+     - Modulator bench: 100 periods an input cost about 26 minutes at tt.
+     - minor
+     - 40 periods an input with the end-residue correction.
+     - tests/test_modulator_measure.py (40 against 100 periods on a model signal); the modulator CPU time in the CI log
+     - built: about 21 minutes of CPU a corner at a 10 us maximum step; the 40-against-100 check on transistors is not run yet
+   * - R3
+     - Leg law. A leg is Ix tanh(v/4Ut), bounded near 91 fA, so more leakage than that into a summing node rails the output.
+     - minor
+     - tanh in the plan; leakage into each summing node kept well under Ix.
+     - thd at every corner; a leakage bench at fast
+     - partly: thd is met at every corner; no bench prints the leg DC current yet (signoff/pending)
+
+Review of the revised blocks
+----------------------------
+
+The changes that the revised blocks brought to the plan (the leg-bias loop, the leg resets and series rppd, the gate-delay phase generator, and the piece-wise source edges with their run cost) were read by one reviewer who had only the specification and a description of the changes, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Leg-bias wind-up. The start-up detector releases the loop's drain node from vss, 1.2 to 1.5 V below its working level, so the pair drives vgs to 0.47 V against 0.27 V final at fast and the drain node winds up to vcm, from where only itune/100 pulls it back: 0.3 to 1.1 ms. A 1% settling of vgs is about 7% of leg current.
+     - major
+     - Preset the drain node near its working level and clamp it, give vgs an active pull-down, judge settling on the replica current, and hold init until it has settled.
+     - a row on vgs and the leg midpoints when the window opens, at every corner
+     - open: vgs is within 1% from 677 us at fast (doc/notes/preamp-replica-settling.md)
+   * - V2
+     - Ten leg-follower sinks for twelve followers.
+     - minor
+     - None needed: every follower has its own sink in preamp_leg. The diode that sets vgs is ten unit sinks wide for its mirror ratio.
+     - spice/preamp_core.spice, spice/pseudo_bias.spice
+     - not a fault
+   * - V3
+     - The reset switch on the node between the sections leaves 0.4 to 0.6 fC on 3 to 6 fF when init falls, a step of 70 to 200 mV, which saturates both sections and takes 2 to 3 ms to recover, past the opening of the window.
+     - minor
+     - Half-width dummies or a complementary switch, with the residue checked in the release transient.
+     - the leg midpoint row (V1)
+     - open
+   * - V4
+     - Level shifter at ss, 0 C, dvdd 1.08 V and avdd 3.6 V: the pull-down to load current ratio is 1.0 to 2.0 for an NMOS threshold of 0.92 to 0.85 V, so clk, rst_n and chop might never flip.
+     - major
+     - Wider pull-downs or longer loads, and the crossing run once.
+     - the crossing run of the phase generator alone
+     - shown by a run: the shifters flipped in the block alone at ss, 0 C, avdd 3.6 V, dvdd 1.08 V, and at ff, 70 C, avdd 3.0 V, dvdd 1.08 V (schematic, doc/notes/phase-generator-gate-delays.md); no margin figure is printed yet
+   * - V5
+     - CPU time. 700 to 1,000 points a clock period at about 12 ms a point and 457 MOS give 57 to 82 minutes a corner and more at slow, against 25 (35 at slow) in the budget.
+     - major
+     - At most 150 points a half period, looser tolerances once a slow run shows the same decisions, and fewer MOS.
+     - channel CPU time in the CI log
+     - open, as L1
+   * - V6
+     - The piece-wise source edges leave the cause of the nan in place, and chop reaches the same kind of input inverter from the counter.
+     - major
+     - Find the node whose iterate turns into nan and mend it; show a chop toggle at slow.
+     - the channel runs, which toggle chop five times
+     - open: the nan's node is not found; chop leaves the counter through an sg13g2_buf_2 cell, not a straight ramp

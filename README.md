@@ -13,10 +13,10 @@ Forlock is one readout channel for a resistive microbolometer on IHP SG13G2. It 
 | Block | File | What it is |
 |---|---|---|
 | bias | spice/bias.spice | beta multiplier on rppd with start-up and a CTAT branch, two cascoded 10 uA sensor sources, 2 uA bias sinks, rhigh reference ladder |
-| preamp_core | spice/preamp_core.spice | CA and CB arrays, gain and init switches, balanced pseudo-resistor legs with their followers, PMOS input pair |
+| preamp_core | spice/preamp_core.spice | CA and CB arrays, gain and init switches, one balanced pseudo-resistor leg a gain group (unit 1, unit 2, units 3 to 5) with its followers, PMOS input pair |
 | preamp | spice/preamp.spice | preamp_core with the first-stage loads, Miller second stage and continuous-time CMFB |
-| pseudo_bias | spice/pseudo_bias.spice | tuning divider and the replica section that sets the leg followers |
-| phase_generator | spice/phase_generator.spice | clk, rst_n and chop level shifters, non-overlapping phases, Cint orientation controls |
+| pseudo_bias | spice/pseudo_bias.spice | tuning divider, and a saturated replica section in a loop with an error amplifier that sets the leg followers |
+| phase_generator | spice/phase_generator.spice | clk, rst_n and chop level shifters, non-overlapping phases from gate delays, chop retimed through p2 and p1 latches, Cint orientation controls |
 | integrator | spice/integrator.spice | folded-cascode OTA, Cs, Cref and Cint with the three-level Cref select |
 | window_comparator | spice/window_comparator.spice | two latched comparators, SR latches, down shifters |
 | lockin_counter | rtl/lockin_counter.sv | reference synchroniser, signed accumulator over two reference periods, chop |
@@ -26,38 +26,43 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/forlock.toml BENCH --corner tt` in the faster ngspice build of the design machine. The channel and modulator runs used a copy of the configuration whose time limit was raised to two hours (`MINUTES=120` below), because the committed one stops them at 30 minutes for CI. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
+Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/forlock.toml BENCH --corner C` on this machine on 2026-12-22, one ngspice run a core with up to eight runs sharing the machine. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
-| Row | Bench figure | Limit | tt | Run |
-|---|---|---|---|---|
-| gain_error | preamp_ac.gain_error_db (40, 34, 26 dB) | at most 0.3 dB | 0.106, 0.072, 0.056 | preamp_ac, transient tone at 40 Hz |
-| highpass_corner | preamp_ac.fc_hz (40, 34, 26 dB) | 0.3 to 3 Hz | 1.31, 1.15, 0.995 | preamp_ac, step-response fit |
-| input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | no figure (no operating point) | preamp_noise |
-| thd | preamp_thd.thd_pct | at most 0.3% | 0.085 | preamp_thd |
-| preamp_stability, cmfb_stability | preamp_loop.pm_deg, preamp_cmfb.pm_deg | at least 45 deg | no figure (no operating point) | preamp_loop, preamp_cmfb |
-| modulator_linearity | modulator.inl_pct | at most 1% | 0.0029 | modulator, seven static inputs, about 45 min in the faster build |
-| integrator_stability | integrator_loop.pm_deg | at least 45 deg | no figure with the bias block in place (92.4 with an ideal stand-in for the bias block) | integrator_loop |
-| bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | bias_startup |
-| sensor_current_a, sensor_current_b | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04, 10.04 | bias_startup |
-| count_typical | channel.count | 35 to 65 | 52 (valid at 202.25 ms) | channel, counter co-simulated, 65 min in the faster build |
-| supply_current | channel.idd_ua | at most 150 uA | 65.8 | channel, averaged over the count window, less the two sensor currents |
-| counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | counter_tb (Icarus) |
-| counter_reset | counter_reset.unknown_bits | 0 | 0 | counter_reset (Icarus) |
+| Row | Bench figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| gain_error | preamp_ac.gain_error_db (40, 34, 26 dB) | at most 0.3 dB | 0.053, 0.021, 0.032 | 0.032, 0.010, 0.025 | 0.101, 0.047, 0.045 |
+| gain_error_mismatch | preamp_ac.gain_error_db, 8 samples at tt | at most 0.3 dB | 0.019 to 0.088 (24 values) | | |
+| highpass_corner | preamp_ac.fc_hz (40, 34, 26 dB) | 0.3 to 3 Hz | 0.739, 0.742, 0.738 | 0.724, 0.726, 0.723 | 0.712, 0.717, 0.708 |
+| input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | 315 | 290 | 365 |
+| thd | preamp_thd.thd_pct | at most 0.3% | 0.096 | 0.108 | 0.075 |
+| thd_swing (project) | preamp_thd.swing_mvpp | at least 300 mVpp | 310.1 | 310.8 | 308.6 |
+| preamp_stability | preamp_loop.pm_deg (40, 34, 26 dB) | at least 45 deg | 93.4, 96.1, 104.3 | no figure | 93.2, 95.4, 102.3 |
+| cmfb_stability | preamp_cmfb.pm_deg | at least 45 deg | 15.3 | 18.5 | 11.9 |
+| integrator_stability | integrator_loop.pm_deg | at least 45 deg | 92.5 | 93.3 | 91.9 |
+| modulator_linearity | modulator.inl_pct | at most 1% | 0.66 | 1.65 | 1.06 |
+| bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | 76.1 | 69.1 |
+| sensor_current_a, _b (project) | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04 | 9.35 | 10.85 |
+| count_typical, count_corners | channel.count | 35 to 65 at tt, 25 to 80 | 50 | 52 | 53 |
+| supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
+| counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
+| counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
 
-Under mismatch (gain_error_mismatch, 8 samples at tt) two samples gave gain errors of at most 0.13 dB, and six gave no figure because their step response is not a single exponential while the high-pass still settles from its power-up offset. The rows model_agreement, count_corners and the counter's flow rows have no figure yet, and the stretch row common_rejection has none either (no operating point). In the last CI run on a clean clone (stock ngspice build), the fast corner gave gain errors of at most 0.155 dB and corners of 1.20 to 1.35 Hz, THD was 0.216% at slow, and the bias block settled in 76.1 us at slow and 69.1 us at fast with 9.35 and 10.85 uA. The slow preamp_ac run did not finish within its 60 minutes there.
+preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The rows model_agreement and the counter's flow rows have no figure yet. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
+
+Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a corner, preamp_thd about 20 s, preamp_noise a few seconds, preamp_loop 4 to 5 minutes, modulator about 21 minutes, channel about 58 minutes (valid at 202.25 ms in the 205 ms run, at every corner).
 
 ## Set up and run
 
 The project needs `signoff`, the tested sign-off command installed on the machine, together with ngspice 45, Icarus Verilog and Python 3 with NumPy, and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
-    make build                                   # the co-simulation image of the counter, from source
-    make sim BENCH=channel CORNER=tt MINUTES=120 # the whole channel, counter co-simulated
-    make test                                    # the measurement and counter tests
+    make build                     # the co-simulation image of the counter, from source
+    make sim BENCH=channel CORNER=tt  # the whole channel, counter co-simulated (about an hour)
+    make test                      # the measurement and counter tests
 
-`make sim BENCH=preamp_ac CORNER=slow` runs any other bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make sim BENCH=preamp_ac CORNER=slow` runs any other bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. The channel bench is the longest job of CI, at about an hour.
 
 ## Notes
 
-- The design's failures and their fixes are kept in doc/notes/, and the review of the plan in doc/design_review.rst.
-- The channel and modulator benches take longer than CI allows with its ngspice build (doc/notes/channel-run-time.md). CI stops them at 30 minutes, and their rows stay open.
-- ngspice finds no DC operating point for the closed-loop preamplifier (doc/notes/preamp-operating-point.md). The transient benches start from a supply ramp, and the AC and noise benches carry an operating-point aid, which does not yet hold for every analysis.
+- The design's failures and their fixes are kept in doc/notes/, and the reviews in doc/design_review.rst.
+- The channel costs about twice its run-time budget (doc/notes/channel-run-time.md). Its clock, reset, reference and modulation sources are written out edge by edge by bench/clock_sources.py, each 100 ns edge in four pieces, because runs stopped at clock edges with a nan iterate on one straight ramp (doc/notes/phase-generator-gate-delays.md). The node where that starts is not found yet.
+- ngspice finds no DC operating point for the closed-loop preamplifier by itself. The transient benches start from a supply ramp with uic, and the small-signal benches include the operating-point aid of bench/preamp_op_aid.inc, which no transient bench includes.

@@ -26,3 +26,5 @@ Runs of the schematic with `signoff sim signoff/forlock.toml bias_startup --corn
 | fast | 69.1 | 10.85 | 10.41 | 2e-8 |
 
 The same bench at eleven corner crossings, from a configuration with its own corners, settled in 64.3 to 81.0 us with sensor currents from 8.52 to 11.86 uA. These crossings were ss and ff at 0 and 70 C, 3.0 and 3.6 V, with typical, bcs or wcs passives, plus tt with bcs and wcs. The long-step run reached 5 ms at every one of them. With the start-up kick removed (tests/faults/bias_no_startup_kick.patch), the slow corner settled in 314.8 us, so the row still catches it.
+
+A later set of runs placed the stops at the jump of vgs that followed the vfp edge, and pseudo_bias was mended there (doc/notes/preamp-bias-long-step.md).

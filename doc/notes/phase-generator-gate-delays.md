@@ -17,4 +17,10 @@ Each stop falls on a clk or rst_n edge, from the breakpoint at the start of the 
 
 Looser tolerances made it worse: with a 10 us step, reltol 3e-4 stopped at 1.75 ms and reltol 1e-3 during the supply ramp. The block alone stopped at power-up in two of fifteen stressed runs with 2 um NOR gates, and once at tt with avdd 3.6 V and dvdd 1.08 V with the pass gates.
 
-The RC-delayed block therefore stays in place, and the modulator bench keeps its 1 us step. The node whose iterate first turns into nan is not found yet; it is what a longer step needs.
+## Fix in the benches' sources
+
+The same stops came back in the whole-channel deck with the pass-gate block, at 5 and 10 us maximum step, and with every option we tried on one failing case (tt, stop at the clk edge at 2.75 ms): reltol 1e-4 and 3e-4, maximum steps of 1, 2 and 5 us, maxord 1, trap in place of gear, itl4 50, rshunt 1e13 and 1e15, and sparse in place of KLU. A clk edge of 10 ns or of 1 us passed that edge, and clk, rst_n and ref driven through sg13g2_buf_2 cells still stopped (1.00 ms). Each stop came 0 to 80 ns into a source ramp, after the steps of 10 and 20 ns that follow the ramp's first corner.
+
+We now write every 100 ns edge of clk, rst_n, ref and the modulation as four straight pieces, so the solver meets a corner every 25 ns and its step cannot grow across the input inverters' switching point. bench/clock_sources.py writes the sources of the channel and modulator benches edge by edge (a PWL with r= repeats its shape but dropped those corners, and the channel then stopped at the first repeated edge, 0.75 ms). With the pass-gate block and a 10 us maximum step, 6 ms of the channel deck ran through at tt, slow and fast (four pieces at tt and fast, twenty at tt and slow). Looser settings still stop: reltol 3e-4 at 2.75 ms and trtol 7 (`set xtrtol=7`) at 1.25 ms, both at tt.
+
+The node whose iterate first turns into nan is still not found, so the fix is in the stimulus, not in the circuit.
