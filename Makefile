@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM := build/cosim/lockin_counter_cosim.vvp
 RTL := rtl/lockin_counter.sv rtl/lockin_counter_cosim.sv
 
-.PHONY: all build sim test signoff clean
+.PHONY: all build sim test signoff crossings clean
 
 all: build
 
@@ -31,6 +31,12 @@ test: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Outside CI: each block's shortest bench at the crossings of the ranges, a few
+# CPU-hours. JOBS runs at once; results in build/crossings.
+JOBS ?= 4
+crossings: build
+	$(PYTHON) crossings/run.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

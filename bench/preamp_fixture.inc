@@ -21,7 +21,9 @@ Xpseudo itune vcm vgs avdd 0 vfp pseudo_bias
 * Driven through 10 kOhm of rppd
 Vgain1 gain1_src 0 {gsel1*vdd}
 Vgain0 gain0_src 0 {gsel0*vdd}
-Vinit init_src 0 dc {isel*vdd} pwl(0 0 10u {vdd} 2m {vdd} 2.01m {isel*vdd})
+* A bench may set init_end and init_edge after this file
+.param init_end=2m init_edge=10u
+Vinit init_src 0 dc {isel*vdd} pwl(0 0 10u {vdd} {init_end} {vdd} {init_end+init_edge} {isel*vdd})
 XRgain1 gain1_src gain1 0 rppd w=1u l=38u b=0
 XRgain0 gain0_src gain0 0 rppd w=1u l=38u b=0
 XRinit init_src init 0 rppd w=1u l=38u b=0

@@ -57,13 +57,16 @@ XMNO2 ib_int nbias vss vss sg13_hv_nmos w=4u l=10u ng=1
 XMNO3 ib_cmp nbias vss vss sg13_hv_nmos w=4u l=10u ng=1
 
 * REFERENCE LADDER
-* rhigh, 1 uA at 3.3 V, tap steps in units of 0.005 avdd (85 3 12 12 3 85)
-XL1 vrefn vss vss rhigh w=1u l=990u b=0
-XL2 vthn vrefn vss rhigh w=1u l=35u b=0
-XL3 vcm vthn vss rhigh w=1u l=140u b=0
-XL4 vthp vcm vss rhigh w=1u l=140u b=0
-XL5 vrefp vthp vss rhigh w=1u l=35u b=0
-XL6 avdd vrefp vss rhigh w=1u l=990u b=0
+* rhigh, 4 uA at 3.3 V, tap steps in units of 0.005 avdd (85 3 12 12 3 85).
+* At 1 uA vcm was still 43 mV low at slow when init fell at 0.4 ms, and the
+* summing nodes kept that level while the outputs followed vcm; at 4 uA vcm
+* settles within 0.2 ms.
+XL1 vrefn vss vss rhigh w=1u l=247.5u b=0
+XL2 vthn vrefn vss rhigh w=1u l=8.75u b=0
+XL3 vcm vthn vss rhigh w=1u l=35u b=0
+XL4 vthp vcm vss rhigh w=1u l=35u b=0
+XL5 vrefp vthp vss rhigh w=1u l=8.75u b=0
+XL6 avdd vrefp vss rhigh w=1u l=247.5u b=0
 * 20 pF each
 XDRN vrefn vss cap_cmim w=115.5u l=115.5u
 XDTN vthn vss cap_cmim w=115.5u l=115.5u

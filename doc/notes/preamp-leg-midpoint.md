@@ -22,3 +22,24 @@ Two causes remain:
 - At fast vgs is still 7.5% low when init falls, because the bias loop overshoots at start-up (see the note on the bias settling). The follower sinks then pull the leg gates down by about 70 mV over the next 0.3 ms, and the gates drag the midpoints with them.
 
 Open: settle vgs at fast before 0.4 ms, and keep the inner nodes within a few mV at every corner.
+
+## Attempts on the release residue
+
+The leg_settling bench releases init at 0.4 ms with a 100 ns edge, as the channel bench does, and prints the largest distance of an active leg's inner node from its summing node at 1.0 ms, the earliest opening of the count window (project row leg_midpoint_settled, at most 5 mV). The first four runs below were power-up transients of the preamplifier at 40 dB (build decks, 1 us maximum step), the last is the bench itself at every gain setting, all on the schematic.
+
+| Attempt | tt | slow | fast |
+|---|---|---|---|
+| As landed: 1 uA ladder, 0.9 um NMOS resets with third-width dummies | 2.5 mV | 15.3 mV | 41.7 mV |
+| 4 uA ladder, so vcm settles within 0.2 ms | 4.6 mV | 12.9 mV | 43.3 mV |
+| 4 uA ladder, dummies of 0.45 and 0.6 um | | 72.5 and 153.5 mV | 48.0 mV (0.45 um) |
+| 4 uA ladder, minimum transmission-gate resets | 3.5 mV | 3.2 mV | 20.6 mV |
+| The same with init held to 0.8 ms | 2.1 mV | 16.7 mV | 22.2 mV |
+| leg_settling bench, transmission gates, worst of 40, 34 and 26 dB | 10.2 mV | 6.9 mV | 42.7 mV |
+
+What the runs show:
+- The faster ladder removed the vcm cause: at slow the summing nodes now follow the outputs within 0.2 mV at 1 ms.
+- The midpoints hold only a few fF, because the follower gate on each well is bootstrapped, so the residue moved by 0.5 mV for every nanometre of dummy width. No dummy width holds at every corner.
+- The transmission gates cancel best at 40 dB, but at 26 dB the node between the sections still jumps by 70 mV when init falls at tt and recovers over milliseconds.
+- At fast vgs is still rising when init falls (0.2506 V at 0.4 ms against 0.2725 V final), so the leg gates move by about 130 mV afterwards and drag the midpoints with them. Holding init longer does not help, because the residue of the release itself then has less time to decay before the window opens.
+
+The design keeps the 4 uA ladder and the transmission gates, the best of these runs at every corner. The row stays open. What remains is the leg-bias loop's start-up at fast (design review V1) and a release that leaves well under a tenth of a femtocoulomb on a node of a few fF.
