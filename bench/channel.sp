@@ -21,10 +21,11 @@ Vsense_b sense_b 0 0
 Itune 0 itune 1n
 
 * STATIC PINS
-* 40 dB. init is held high for the first 0.4 ms, so every CB starts discharged.
+* 40 dB. init is held high for the first 0.4 ms, so every CB starts discharged,
+* and falls in four pieces like the clock edges.
 XRgain1 gain1 0 0 rppd w=1u l=38u b=0
 XRgain0 gain0 0 0 rppd w=1u l=38u b=0
-Vinit init_source 0 pwl(0 0 10u {vdd} 0.4m {vdd} 0.4001m 0)
+Vinit init_source 0 pwl(0 0 10u {vdd} 0.4m {vdd} 0.400025m {0.75*vdd} 0.40005m {0.5*vdd} 0.400075m {0.25*vdd} 0.4001m 0)
 XRinit init_source init 0 rppd w=1u l=38u b=0
 
 * CLOCK, RESET, REFERENCE AND MODULATION

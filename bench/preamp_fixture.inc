@@ -21,9 +21,13 @@ Xpseudo itune vcm vgs avdd 0 vfp pseudo_bias
 * Driven through 10 kOhm of rppd
 Vgain1 gain1_src 0 {gsel1*vdd}
 Vgain0 gain0_src 0 {gsel0*vdd}
-* A bench may set init_end and init_edge after this file
-.param init_end=2m init_edge=10u
-Vinit init_src 0 dc {isel*vdd} pwl(0 0 10u {vdd} {init_end} {vdd} {init_end+init_edge} {isel*vdd})
+* A bench may set init_end and init_edge after this file. The edge comes in
+* four pieces, as every clock edge of the channel bench does, because a
+* straight 10 us ramp stopped the THD run at fast with a nan 3 us into it.
+.param init_end=2m init_edge=10u init_fall={vdd-isel*vdd}
+Vinit init_src 0 dc {isel*vdd} pwl(0 0 10u {vdd} {init_end} {vdd}
++ {init_end+init_edge/4} {vdd-init_fall/4} {init_end+init_edge/2} {vdd-init_fall/2}
++ {init_end+3*init_edge/4} {vdd-3*init_fall/4} {init_end+init_edge} {isel*vdd})
 XRgain1 gain1_src gain1 0 rppd w=1u l=38u b=0
 XRgain0 gain0_src gain0 0 rppd w=1u l=38u b=0
 XRinit init_src init 0 rppd w=1u l=38u b=0

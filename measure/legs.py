@@ -52,3 +52,4 @@ def worst_offset_mv(time, vectors, setting, instant):
                 if abs(offset) > abs(worst):
                     worst = offset
     return abs(worst)
+

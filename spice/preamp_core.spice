@@ -26,17 +26,19 @@ XK2 g2 vgs vss vss sg13_hv_nmos w=0.5u l=5u ng=1
 XO2 g2 en avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 
 * INNER RESETS
-* The inner nodes hold a few fF and settle through the leg's own 0.1 pA, so a
-* few tenths of a fC left by a switch shows for seconds. Each reset is a
-* minimum transmission gate, whose two channel charges cancel to first order.
-* An NMOS of 0.9 um with a dummy of a third left 13 mV at slow 0.6 ms after
-* init fell, and the dummy's width moved that by 0.5 mV a nanometre.
-XR1 m1 reset b vss sg13_hv_nmos w=0.3u l=0.5u ng=1
-XY1 m1 resetb b avdd sg13_hv_pmos w=0.3u l=0.5u ng=1
-XR2 c reset b vss sg13_hv_nmos w=0.3u l=0.5u ng=1
-XY2 c resetb b avdd sg13_hv_pmos w=0.3u l=0.5u ng=1
-XR3 m2 reset b vss sg13_hv_nmos w=0.3u l=0.5u ng=1
-XY3 m2 resetb b avdd sg13_hv_pmos w=0.3u l=0.5u ng=1
+* The inner nodes hold a few fF and settle through the leg's own 0.1 pA, so
+* each switch has a dummy on its inner side, turned on after the switch turns
+* off. In a power-up transient of one leg at tt, a dummy of a third of the switch
+* width left 3 mV after 1 ms, against 22 mV with none. Gates in the core drive
+* the reset lines, so their edges stay sharp whatever the init pin's edge.
+* A transmission gate cancelled the charge better, but its PMOS junctions to
+* an avdd well leaked 88 to 218 fA into each summing node at fast.
+XR1 m1 reset b vss sg13_hv_nmos w=0.9u l=0.5u ng=1
+XY1 m1 resetb m1 vss sg13_hv_nmos w=0.3u l=0.5u ng=1
+XR2 c reset b vss sg13_hv_nmos w=0.9u l=0.5u ng=1
+XY2 c resetb c vss sg13_hv_nmos w=0.3u l=0.5u ng=1
+XR3 m2 reset b vss sg13_hv_nmos w=0.9u l=0.5u ng=1
+XY3 m2 resetb m2 vss sg13_hv_nmos w=0.3u l=0.5u ng=1
 .ends preamp_leg
 
 .subckt preamp_core ina inb outp outn d1 d2 tail vgs vcm gain1 gain0 init avdd vss vfp

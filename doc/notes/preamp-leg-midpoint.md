@@ -35,11 +35,13 @@ The leg_settling bench releases init at 0.4 ms with a 100 ns edge, as the channe
 | 4 uA ladder, minimum transmission-gate resets | 3.5 mV | 3.2 mV | 20.6 mV |
 | The same with init held to 0.8 ms | 2.1 mV | 16.7 mV | 22.2 mV |
 | leg_settling bench, transmission gates, worst of 40, 34 and 26 dB | 10.2 mV | 6.9 mV | 42.7 mV |
+| leg_settling bench, 4 uA ladder, NMOS resets with third-width dummies (the design) | 14.1 mV | 17.3 mV | 50.1 mV |
 
 What the runs show:
 - The faster ladder removed the vcm cause: at slow the summing nodes now follow the outputs within 0.2 mV at 1 ms.
 - The midpoints hold only a few fF, because the follower gate on each well is bootstrapped, so the residue moved by 0.5 mV for every nanometre of dummy width. No dummy width holds at every corner.
-- The transmission gates cancel best at 40 dB, but at 26 dB the node between the sections still jumps by 70 mV when init falls at tt and recovers over milliseconds.
+- The transmission gates cancelled best, but their PMOS junctions sit in an avdd well, and the leg_leakage bench read 88 to 218 fA into each summing node at fast against 4 to 15 fA with the NMOS resets, above the legs' ceiling of about 91 fA. They were taken out again.
+- At 26 dB the node between the sections jumps by tens of mV when init falls, at every corner, and recovers over milliseconds.
 - At fast vgs is still rising when init falls (0.2506 V at 0.4 ms against 0.2725 V final), so the leg gates move by about 130 mV afterwards and drag the midpoints with them. Holding init longer does not help, because the residue of the release itself then has less time to decay before the window opens.
 
-The design keeps the 4 uA ladder and the transmission gates, the best of these runs at every corner. The row stays open. What remains is the leg-bias loop's start-up at fast (design review V1) and a release that leaves well under a tenth of a femtocoulomb on a node of a few fF.
+The design keeps the 4 uA ladder and the NMOS resets with their dummies. The row stays open. What remains is the leg-bias loop's start-up at fast (design review V1), and a reset that leaves well under a tenth of a femtocoulomb on a node of a few fF without a junction to a supply. A PMOS reset in a well tied to the leg's plate would have no reverse-biased junction on the inner node, and is the next attempt.
