@@ -6,6 +6,10 @@ XMSP sense vss avdd avdd sg13_hv_pmos w=0.5u l=200u ng=1
 * Detector must sink several times the pull-up at the core's Vgs, or the kick stays on
 XMSD sense ptat vss vss sg13_hv_nmos w=40u l=1u ng=4
 XMSK pgate sense ptat vss sg13_hv_nmos w=2u l=1u ng=1
+* About 0.1 pF, so sense is no longer a node of a few fF between a 0.2 uA pull-up
+* and a wide detector. Runs stopped there with timestep too small at the first
+* time point and at init edges; the kick still ends within 2 us of start-up.
+XCS sense vss cap_cmim w=8u l=8u
 
 * BETA MULTIPLIER CORE
 * Weak inversion, 1 uA a branch, so that the core current is PTAT over R1

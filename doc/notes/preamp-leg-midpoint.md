@@ -25,7 +25,7 @@ Open: settle vgs at fast before 0.4 ms, and keep the inner nodes within a few mV
 
 ## Attempts on the release residue
 
-The leg_settling bench releases init at 0.4 ms with a 100 ns edge, as the channel bench does, and prints the largest distance of an active leg's inner node from its summing node at 1.0 ms, the earliest opening of the count window (project row leg_midpoint_settled, at most 5 mV). The first four runs below were power-up transients of the preamplifier at 40 dB (build decks, 1 us maximum step), the last is the bench itself at every gain setting, all on the schematic.
+The leg_settling bench releases init at 0.4 ms with a 100 ns edge, as the channel bench does, and prints the largest distance of an active leg's inner node from its summing node at 1.0 ms, the earliest opening of the count window (project row leg_midpoint_settled, at most 5 mV). The first runs below were power-up transients of the preamplifier at 40 dB (build decks, 1 us maximum step), the last is the bench itself at every gain setting, all on the schematic.
 
 | Attempt | tt | slow | fast |
 |---|---|---|---|
@@ -44,4 +44,6 @@ What the runs show:
 - At 26 dB the node between the sections jumps by tens of mV when init falls, at every corner, and recovers over milliseconds.
 - At fast vgs is still rising when init falls (0.2506 V at 0.4 ms against 0.2725 V final), so the leg gates move by about 130 mV afterwards and drag the midpoints with them. Holding init longer does not help, because the residue of the release itself then has less time to decay before the window opens.
 
-The design keeps the 4 uA ladder and the NMOS resets with their dummies. The row stays open. What remains is the leg-bias loop's start-up at fast (design review V1), and a reset that leaves well under a tenth of a femtocoulomb on a node of a few fF without a junction to a supply. A PMOS reset in a well tied to the leg's plate would have no reverse-biased junction on the inner node, and is the next attempt.
+A transmission gate whose PMOS sits in a well tied to the leg's plate, so that no reverse-biased junction touches an inner node, was tried last. With a 0.55 um NMOS against a 0.3 um PMOS the bench read 12.1, 6.4 and 31.0 mV at tt, slow and fast, but leg_leakage read up to 21.7 fA at fast, over its 20 fA, and the NMOS width moved the residue by about 17 mV for every 0.1 um.
+
+The design keeps the 4 uA ladder and the NMOS resets with their dummies. The row stays open. What remains is the leg-bias loop's start-up at fast (design review V1), and a reset that leaves well under a tenth of a femtocoulomb on a node of a few fF.
