@@ -20,3 +20,16 @@ Power-up transient of the preamplifier (preamplifier fixture with init high to 0
 | fast | 26 dB | 681 us | -7.6% |
 
 At fast the loop overshoots at start-up and its drain node winds up to vcm, which the 10 pA reference takes a few hundred microseconds to undo. pseudo_bias draws 0.58 uA at tt.
+
+## Faster loop at fast
+
+We scaled the vgs diode and the error amplifier's tail together by 4, 8 and 16 (XNm m=40, 80, 160 with XPtail m=32, 64, 128) to raise the pair's transconductance at fast, where the diode takes only a small share of the tail. Power-up transients of the preamplifier at 40 dB (build decks, 1 us maximum step, init falling at 0.4 ms), schematic:
+
+| Scale | vgs within 1% from (tt, slow, fast) | Final vgs at fast | Worst inner node at 1 ms (tt, slow, fast) |
+|---|---|---|---|
+| 1 (the design) | 305, 294, 680 us | 0.2725 V | 4.6, 12.9, 43.3 mV |
+| 4 | 104, 311, 430 us | 0.2747 V | 3.4, 7.1, 36.2 mV |
+| 8 | 206, 331, 242 us | 0.2884 V | 1.2, 26.3, 18.7 mV |
+| 16 | 292, 362, 117 us | 0.3365 V | 10.6, 53.8, 6.3 mV |
+
+The final vgs at fast moves with the scale, so at 8 and 16 the loop no longer holds the replica at its reference there: the drain node then sits so near vcm that the replica leaves saturation. At slow the larger scales ring longer. None of them brings every corner under 5 mV, so the design keeps a scale of 1. A loop that holds the replica in saturation at fast, with its drain level set from the replica and not from vcm, is the open step (design review V1).
