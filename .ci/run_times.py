@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Print the wall time of every bench run that the last signoff runs left in build/signoff."""
+
+import glob
+import os
+import sys
+
+
+def main():
+    rows = []
+    for command in sorted(glob.glob("build/signoff/*/spec/*/*/run.log.cmd")):
+        folder = os.path.dirname(command)
+        log = os.path.join(folder, "run.log")
+        parts = folder.split(os.sep)
+        config, bench, corner = parts[2], parts[4], parts[5]
+        if not os.path.isfile(log):
+            rows.append((config, bench, corner, None))
+            continue
+        rows.append((config, bench, corner, os.path.getmtime(log) - os.path.getmtime(command)))
+    if not rows:
+        print("run times: no bench run found under build/signoff")
+        return 1
+    print("Wall time of each bench run under CI's load (one ngspice thread a run):")
+    for config, bench, corner, seconds in rows:
+        text = "no run.log" if seconds is None else f"{seconds / 60:6.1f} min"
+        print(f"  {config:14s} {bench:18s} {corner:14s} {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
