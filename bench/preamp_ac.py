@@ -1,36 +1,43 @@
 import os
 import sys
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import wrdata
-from measure.preamp import (corner_from_decay, decay_time_constant, gain_error_from_tone,
-                            sine_phasor)
+from bench.preamp_loop import output_common_mode
+from measure import operating_point, wrdata
+from measure.preamp import gain_error_db, highpass_corner_hz
 
 RATIOS = (100, 50, 20)
-TONE_HZ = 40.0
-START_S = 20e-3        # the tone and the step begin here
-TONE_WINDOW_S = (0.06, 0.12)
-STEP_WINDOW_S = (START_S + 1e-3, 0.72)
+COMPLEX = ("vin", "vout")
+
+
+def setting(folder, ratio):
+    """Gain error at 40 Hz and high-pass corner of one gain setting."""
+    name = f"preamp_ac_{ratio}"
+    output_common_mode(folder, name)
+    operating_point.check_draw(os.path.join(folder, f"{name}_draw.txt"), mismatch=mismatch_run())
+
+    tone = wrdata.read(os.path.join(folder, f"{name}_40.txt"), complex_names=COMPLEX)
+    frequency, vin, vout = wrdata.need(tone, "frequency", *COMPLEX)
+    if frequency.size != 1 or abs(frequency[0].real - 40) > 1e-6:
+        raise wrdata.MeasureError(f"{name}_40.txt is not one point at 40 Hz")
+    error = gain_error_db(vin, vout, ratio)
+
+    sweep = wrdata.read(os.path.join(folder, f"{name}.txt"), complex_names=COMPLEX)
+    frequency, vin, vout = wrdata.need(sweep, "frequency", *COMPLEX)
+    return error, highpass_corner_hz(frequency.real, vin, vout)
+
+
+def mismatch_run():
+    return os.environ.get("SIGNOFF_SEED", "") not in ("", "0", "None")
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures = []
-    for ratio in RATIOS:
-        tone = wrdata.read(os.path.join(folder, f"preamp_ac_tone_{ratio}.txt"))
-        time, vin, vout = wrdata.need(tone, "time", "vin", "vout")
-        input_phasor = sine_phasor(time, vin, TONE_HZ, *TONE_WINDOW_S)
-        output_phasor = sine_phasor(time, vout, TONE_HZ, *TONE_WINDOW_S)
-        figures.append(("gain_error_db", gain_error_from_tone(input_phasor, output_phasor, ratio)))
-
-        step = wrdata.read(os.path.join(folder, f"preamp_ac_step_{ratio}.txt"))
-        time, vout = wrdata.need(step, "time", "vout")
-        tau, _ = decay_time_constant(time, vout, *STEP_WINDOW_S)
-        figures.append(("fc_hz", corner_from_decay(tau)))
-
-    for name, value in figures:
-        wrdata.report(name, value)
+    figures = [setting(folder, ratio) for ratio in RATIOS]
+    for error, corner in figures:
+        wrdata.report("gain_error_db", error)
+        wrdata.report("fc_hz", corner)
 
 
 if __name__ == "__main__":

@@ -1,64 +1,64 @@
-* preamp gain at 40 Hz and high-pass corner at every gain setting, from transients
+* preamp gain at 40 Hz and high-pass corner at every gain setting
 .include $ROOT/spice/preamp.spice
-.param gsel1=0 gsel0=0 isel=0 tone=0 step=0
-.option abstol=1e-15 gmin=1e-18 trtol=1
+.param gsel1=0 gsel0=0 isel=0
+.option abstol=1e-15 gmin=1e-18
 .include $ROOT/bench/preamp_fixture.inc
-
-* SIGNAL
-* Each setting runs twice from power-up: a 40 Hz tone from 20 ms for the gain,
-* then a step at 20 ms for the corner. The amplitudes keep every leg within
-* 25 mV, where its current is linear to 2%.
-Vsig sig step_node sin(0 {tone} 40 20m)
-Vstep step_node 0 pwl(0 0 20m 0 20.01m {step})
+.include $ROOT/bench/preamp_op_aid.inc                 ; over 6e16 Ohm at 0.01 Hz, the lowest frequency here
+Vsig sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ina) v(inb) v(outp) v(outn)
+
+* MISMATCH DRAW
+* Every analysis runs on a copy sourced again, so two devices' draws of the
+* circuit as loaded are kept here for the post to compare
+let run_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
+let run_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
+shell python3 $ROOT/bench/preamp_loop.py circuit run.sp preamp_ac_circuit.sp
 
 foreach ratio 100 50 20
-  if $ratio = 100
-    alterparam gsel1=0
-    alterparam gsel0=0
-    alterparam tone=0.5m
-    alterparam step=0.2m
-  end
+  set g1 = 0
+  set g0 = 0
   if $ratio = 50
-    alterparam gsel1=0
-    alterparam gsel0=1
-    alterparam tone=1m
-    alterparam step=0.4m
+    set g0 = 1
   end
   if $ratio = 20
-    alterparam gsel1=1
-    alterparam gsel0=0
-    alterparam tone=2.5m
-    alterparam step=1m
+    set g1 = 1
   end
 
-  alterparam step=0
+  * START FROM POWER-UP
+  * init falls at 2 ms, so the last 0.5 ms starts the operating point with init low
+  source preamp_ac_circuit.sp
+  alterparam gsel1=$g1
+  alterparam gsel0=$g0
   reset
-  tran 50u 0.12 0 50u uic
-  let vin = v(ina) - v(inb)
-  let vout = v(outp) - v(outn)
-  wrdata preamp_ac_tone_{$ratio}.txt vin vout
+  tran 2u 2.5m 0 10u uic
+  wrnodev preamp_ac_{$ratio}_nodes.txt
+  shell python3 $ROOT/bench/preamp_loop.py start preamp_ac_circuit.sp preamp_ac_{$ratio}_nodes.txt preamp_ac_{$ratio}_start.sp
+  source preamp_ac_{$ratio}_start.sp
+  alterparam gsel1=$g1
+  alterparam gsel0=$g0
+  reset
 
-  if $ratio = 100
-    alterparam step=0.2m
-  end
-  if $ratio = 50
-    alterparam step=0.4m
-  end
-  if $ratio = 20
-    alterparam step=1m
-  end
-  alterparam tone=0
-  reset
-  tran 0.5m 0.72 0 0.5m uic
+  * OPERATING POINT CHECK
+  op
+  let outcm = (v(outp) + v(outn)) / 2
+  wrdata preamp_ac_{$ratio}_op.txt outcm
+  let start_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
+  let start_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
+  print const.run_pair start_pair const.run_sink start_sink > preamp_ac_{$ratio}_draw.txt
+
+  * GAIN AND CORNER
+  ac lin 1 40 40
   let vin = v(ina) - v(inb)
   let vout = v(outp) - v(outn)
-  wrdata preamp_ac_step_{$ratio}.txt vin vout
+  wrdata preamp_ac_{$ratio}_40.txt vin vout
+  ac dec 20 0.01 1k
+  let vin = v(ina) - v(inb)
+  let vout = v(outp) - v(outn)
+  wrdata preamp_ac_{$ratio}.txt vin vout
 end
 .endc
 .end

@@ -3,12 +3,14 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from bench.preamp_loop import margin
+from bench.preamp_loop import margin, output_common_mode
 from measure import wrdata
 
 
 def main():
-    wrdata.report("pm_deg", margin(os.environ.get("SIGNOFF_DIR", "."), "preamp_cmfb"))
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    output_common_mode(folder, "preamp_cmfb")
+    wrdata.report("pm_deg", margin(folder, "preamp_cmfb"))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 .param gsel1=0 gsel0=0 isel=0
 .option abstol=1e-15 gmin=1e-18
 .include $ROOT/bench/preamp_fixture.inc
-.include $ROOT/bench/preamp_op_aid.inc
+.include $ROOT/bench/preamp_op_aid.inc                 ; over 6e17 Ohm at 1 Hz, the lowest frequency here
 Vsig sig 0 dc 0
 
 * The loop is broken inside the preamp, between the CMFB diode node vc and the
@@ -18,8 +18,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell python3 $ROOT/bench/preamp_loop.py split common run.sp preamp_cmfb_split.sp
-source preamp_cmfb_split.sp
 
+* START FROM POWER-UP
+* init falls at 2 ms, so the last 0.5 ms starts the operating point with init
+* low. The power-up runs on the circuit without the probe, whose branch made
+* the step collapse in the differential loop bench.
+tran 2u 2.5m 0 10u uic
+wrnodev preamp_cmfb_nodes.txt
+shell python3 $ROOT/bench/preamp_loop.py start_split preamp_cmfb_split.sp preamp_cmfb_nodes.txt preamp_cmfb_start.sp
+source preamp_cmfb_start.sp
+op
+let outcm = (v(outp) + v(outn)) / 2
+wrdata preamp_cmfb_op.txt outcm
+
+* LOOP GAIN
 alter v.xpre.vloop_c acmag=1
 ac dec 20 1 1g
 let v1 = v(xpre.loop_c)

@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from bench.preamp_loop import output_common_mode
 from measure import wrdata
 
 # First match wins; a device is named by its flattened path
@@ -40,6 +41,7 @@ def read_parts(path):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    output_common_mode(folder, "preamp_noise")
     values = read_parts(os.path.join(folder, "preamp_noise_parts.txt"))
     total_out, total_in = wrdata.need(values, "onoise_spectrum", "inoise_spectrum")
     if total_in <= 0 or total_out <= 0:

@@ -4,11 +4,25 @@
 .option abstol=1e-15 gmin=1e-18
 .option sparse
 .include $ROOT/bench/preamp_fixture.inc
-.include $ROOT/bench/preamp_op_aid.inc
+.include $ROOT/bench/preamp_op_aid.inc                 ; over 6e19 Ohm at 10 Hz, the only frequency here
 Vsig sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* START FROM POWER-UP
+* init falls at 2 ms, so the last 0.5 ms starts the operating point with init low
+tran 2u 2.5m 0 10u uic
+wrnodev preamp_noise_nodes.txt
+shell python3 $ROOT/bench/preamp_loop.py start run.sp preamp_noise_nodes.txt preamp_noise_start.sp
+source preamp_noise_start.sp
+op
+let outcm = (v(outp) + v(outn)) / 2
+wrdata preamp_noise_op.txt outcm
+
+* NOISE
 * the last argument asks for each device's share
 noise v(outp, outn) Vsig lin 1 10 10 1
 setplot noise1

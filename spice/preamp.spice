@@ -2,10 +2,11 @@
 Xcore ina inb outp outn d1 d2 tail vgs vcm gain1 gain0 init avdd vss vfp preamp_core
 
 * BIAS MIRROR
-* Unit PMOS 4u/4u at 2 uA, so tail 4 uA, CMFB 4 uA, output stages 10 uA each
+* Unit PMOS 4u/4u at 2 uA, so tail 4 uA, CMFB 2 uA a side, output stages 10 uA each
 XPbias ib_pre ib_pre avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XPtail tail ib_pre avdd avdd sg13_hv_pmos w=8u l=4u ng=2
-XPcmfb ctail ib_pre avdd avdd sg13_hv_pmos w=8u l=4u ng=2
+XPcma ctaila ib_pre avdd avdd sg13_hv_pmos w=4u l=4u ng=1
+XPcmb ctailb ib_pre avdd avdd sg13_hv_pmos w=4u l=4u ng=1
 XP7a outp ib_pre avdd avdd sg13_hv_pmos w=20u l=4u ng=4
 XP7b outn ib_pre avdd avdd sg13_hv_pmos w=20u l=4u ng=4
 
@@ -44,13 +45,18 @@ XCia qa outp cap_cmim w=63.2u l=63.2u
 XCib qb outn cap_cmim w=63.2u l=63.2u
 
 * COMMON-MODE FEEDBACK
-* rhigh sense at 1 MOhm a side, bypassed for speed. The 10/2 pair shares the
-* 4 uA tail against vcm, and the diode matches one side's loads in W/L.
+* rhigh sense at 1 MOhm a side, bypassed for speed. The 10/2 pair compares the
+* sense with vcm, and the diode matches one side's loads in W/L.
 XRsa outp cms vss rhigh w=0.5u l=368u b=0
 XRsb outn cms vss rhigh w=0.5u l=368u b=0
 XCsa cms outp cap_cmim w=11.55u l=11.55u
 XCsb cms outn cap_cmim w=11.55u l=11.55u
-XPc1 vc cms ctail ctail sg13_hv_pmos w=10u l=2u ng=2
-XPc2 vss vcm ctail ctail sg13_hv_pmos w=10u l=2u ng=2
+XPc1 vc cms ctaila ctaila sg13_hv_pmos w=10u l=2u ng=2
+XPc2 vss vcm ctailb ctailb sg13_hv_pmos w=10u l=2u ng=2
+
+* The diode and the four load gates put about 19 pF on vc, a pole near 75 kHz,
+* so the pair is degenerated to a tenth of its 21 uS. Split tails keep the
+* resistor free of DC, so it costs no headroom at 3.0 V.
+XRcm ctaila ctailb vss rhigh w=0.5u l=368u b=0                  ; about 1 MOhm
 XNc1 vc vc vss vss sg13_hv_nmos w=20u l=100u ng=2
 .ends preamp

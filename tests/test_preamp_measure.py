@@ -12,84 +12,77 @@ from measure.wrdata import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-START = 20e-3
+SWEEP = 10 ** np.arange(-2, 3.0001, 0.05)          # ac dec 20 0.01 1k
 
 
-def tone_run(gain, corner, amplitude=0.5e-3, frequency=40.0, stop=0.12):
-    """Input tone from START and the output of an ideal first-order high-pass with its transient."""
-    time = np.linspace(0, stop, 4801)
-    after = np.clip(time - START, 0, None)
-    omega, pole = 2 * np.pi * frequency, 2 * np.pi * corner
-    vin = np.where(time > START, amplitude * np.sin(omega * after), 0.0)
-    response = 1j * omega / (pole + 1j * omega)
-    steady = gain * amplitude * np.abs(response) * np.sin(omega * after + np.angle(response))
-    start_value = gain * amplitude * np.abs(response) * np.sin(np.angle(response))
-    vout = np.where(time > START, steady - start_value * np.exp(-pole * after), 0.0)
-    return time, vin, vout
+def response(frequency, gain, corner, low_pass=5e3):
+    """First-order high-pass at corner and low-pass at low_pass, times gain."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    return gain * (s / corner) / (1 + s / corner) / (1 + s / low_pass)
 
 
-def step_run(gain, corner, step=0.2e-3, stop=0.72):
-    time = np.linspace(0, stop, 1441)
-    after = np.clip(time - START, 0, None)
-    vin = np.where(time > START, step, 0.0)
-    vout = np.where(time > START, gain * step * np.exp(-2 * np.pi * corner * after), 0.0)
-    return time, vin, vout
+class Gain(unittest.TestCase):
+    def test_low_gain_reads_positive(self):
+        self.assertAlmostEqual(preamp.gain_error_db([1e-3], [0.1 * 10 ** (-1 / 20)], 100), 1.0, delta=1e-9)
 
-
-class Transient(unittest.TestCase):
-    def test_tone_amplitude_and_phase(self):
-        time = np.linspace(0, 0.1, 5001)
-        signal = 0.03 * np.cos(2 * np.pi * 40 * time - 0.4) + 0.01 + 0.2 * time
-        phasor = preamp.sine_phasor(time, signal, 40.0, 0.05, 0.1)
-        self.assertAlmostEqual(abs(phasor), 0.03, delta=0.0003)
-        self.assertAlmostEqual(np.angle(phasor), -0.4, delta=0.01)
-
-    def test_decay_of_known_corner(self):
-        for corner in (0.7, 2.5):
-            time, _, vout = step_run(100, corner)
-            tau, step = preamp.decay_time_constant(time, vout + 0.003, START + 1e-3, 0.72)
-            self.assertAlmostEqual(preamp.corner_from_decay(tau) / corner, 1, delta=0.01)
-            self.assertAlmostEqual(step / (0.02 * np.exp(-2 * np.pi * corner * 1e-3)), 1, delta=0.01)
-
-    def test_gain_low_reads_positive(self):
-        self.assertAlmostEqual(preamp.gain_error_from_tone(1e-3, 0.1 * 10 ** (-1 / 20), 100), 1.0, delta=1e-6)
-
-    def test_gain_high_reads_positive(self):
-        self.assertAlmostEqual(preamp.gain_error_from_tone(1e-3, 0.05 * 10 ** (0.5 / 20), 50), 0.5, delta=1e-6)
+    def test_high_gain_reads_positive(self):
+        self.assertAlmostEqual(preamp.gain_error_db([1e-3 + 0j], [0.05j * 10 ** (0.5 / 20)], 50), 0.5, delta=1e-9)
 
     def test_wrong_ratio_is_caught(self):
-        self.assertAlmostEqual(preamp.gain_error_from_tone(1e-3, 0.1, 50), 20 * np.log10(2), delta=1e-6)
+        self.assertAlmostEqual(preamp.gain_error_db([1.0], [100.0], 50), 20 * np.log10(2), delta=1e-9)
 
-    def test_flat_record_has_no_decay(self):
-        time = np.linspace(0, 0.72, 1441)
-        with self.assertRaises(MeasureError):
-            preamp.decay_time_constant(time, np.full(time.size, 0.01), START + 1e-3, 0.72)
+    def test_bad_input_fails(self):
+        for vin, vout in (([0.0], [1.0]), ([1.0, 1.0], [1.0, 1.0]), ([1.0], [np.nan]), ([], [])):
+            with self.assertRaises(MeasureError):
+                preamp.gain_error_db(vin, vout, 100)
 
-    def test_short_window_fails(self):
-        time, vin, _ = tone_run(100, 0.7)
+
+class Corner(unittest.TestCase):
+    def test_known_corners(self):
+        for corner in (0.35, 0.7, 2.5):
+            vin = np.full(SWEEP.size, 0.5 + 0.1j)
+            vout = vin * response(SWEEP, 100, corner)
+            self.assertAlmostEqual(preamp.highpass_corner_hz(SWEEP, vin, vout) / corner, 1, delta=0.01)
+
+    def test_corner_below_the_sweep_fails(self):
         with self.assertRaises(MeasureError):
-            preamp.sine_phasor(time, vin, 40.0, 0.06, 0.08)
+            preamp.highpass_corner_hz(SWEEP, np.ones(SWEEP.size), response(SWEEP, 100, 0.002))
+
+    def test_no_passband_fails(self):
         with self.assertRaises(MeasureError):
-            preamp.sine_phasor(time, vin, 40.0, 0.06, 0.2)
+            preamp.highpass_corner_hz(SWEEP, np.ones(SWEEP.size), response(SWEEP, 100, 5e3))
+        with self.assertRaises(MeasureError):
+            preamp.highpass_corner_hz(SWEEP, np.ones(SWEEP.size), response(SWEEP, 100, 0.7, low_pass=1e-3))
+
+    def test_bad_sweep_fails(self):
+        with self.assertRaises(MeasureError):
+            preamp.highpass_corner_hz(SWEEP[::-1], np.ones(SWEEP.size), response(SWEEP, 100, 0.7))
+        with self.assertRaises(MeasureError):
+            preamp.highpass_corner_hz(SWEEP, np.ones(SWEEP.size - 1), response(SWEEP, 100, 0.7))
 
 
 class PostScript(unittest.TestCase):
     CORNERS = {100: 0.7, 50: 0.8, 20: 0.9}
 
-    def run_post(self, folder):
+    def run_post(self, folder, seed=""):
         return subprocess.run([sys.executable, "bench/preamp_ac.py"], cwd=ROOT, capture_output=True, text=True,
-                              env=dict(os.environ, SIGNOFF_DIR=folder))
+                              env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED=seed))
 
-    def write(self, folder, name, run):
-        time, vin, vout = run
-        np.savetxt(os.path.join(folder, name), np.column_stack([time, vin, vout]), header="time vin vout",
-                   comments=" ")
+    def write_ac(self, path, frequency, vin, vout):
+        columns = [frequency, vin.real, vin.imag, vout.real, vout.imag]
+        np.savetxt(path, np.column_stack(columns), header="frequency vin vin vout vout", comments=" ")
 
-    def write_all(self, folder, gains=None):
+    def write_all(self, folder, gains=None, draw=(0.0, 0.0), level=1.65):
         for ratio, corner in self.CORNERS.items():
             gain = (gains or {}).get(ratio, ratio)
-            self.write(folder, f"preamp_ac_tone_{ratio}.txt", tone_run(gain, corner))
-            self.write(folder, f"preamp_ac_step_{ratio}.txt", step_run(gain, corner))
+            name = os.path.join(folder, f"preamp_ac_{ratio}")
+            vin = np.full(SWEEP.size, 1.0 + 0j)
+            self.write_ac(f"{name}.txt", SWEEP, vin, response(SWEEP, gain, corner))
+            self.write_ac(f"{name}_40.txt", np.array([40.0]), vin[:1], response([40.0], gain, corner))
+            with open(f"{name}_op.txt", "w") as handle:
+                handle.write(f" outcm\n {level}\n")
+            with open(f"{name}_draw.txt", "w") as handle:
+                handle.write(f"const.const.run_pair = {draw[0]}\nop1.start_pair = {draw[1]}\n")
 
     def figures(self, result):
         lines = [line.split(" = ") for line in result.stdout.splitlines()]
@@ -104,8 +97,9 @@ class PostScript(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         errors, corners = self.figures(result)
         self.assertEqual(len(errors), 3)
-        # a first-order high-pass at 0.9 Hz costs 0.002 dB at 40 Hz
-        self.assertAlmostEqual(max(errors), 0.2, delta=0.01)
+        # the high-pass at 0.9 Hz and the low-pass at 5 kHz cost 0.002 dB at 40 Hz
+        self.assertAlmostEqual(errors[2], 0.2, delta=0.005)
+        self.assertLess(max(errors[:2]), 0.005)
         for value, expected in zip(corners, self.CORNERS.values()):
             self.assertAlmostEqual(value / expected, 1, delta=0.01)
 
@@ -114,13 +108,28 @@ class PostScript(unittest.TestCase):
             self.write_all(folder, gains={100: 100 * 10 ** (-1 / 20)})
             result = self.run_post(folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        errors, _ = self.figures(result)
-        self.assertAlmostEqual(errors[0], 1.0, delta=0.01)
+        self.assertAlmostEqual(self.figures(result)[0][0], 1.0, delta=0.005)
+
+    def test_mismatch_needs_a_kept_draw(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_all(folder, draw=(1e-3, 1e-3))
+            self.assertEqual(self.run_post(folder, seed="3").returncode, 0)
+            self.write_all(folder, draw=(1e-3, -2e-3))
+            self.assertNotEqual(self.run_post(folder, seed="3").returncode, 0)
+            self.write_all(folder)
+            self.assertNotEqual(self.run_post(folder, seed="3").returncode, 0)
+
+    def test_failed_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_all(folder, level=0.02)
+            result = self.run_post(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn(" = ", result.stdout)
 
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write_all(folder)
-            os.remove(os.path.join(folder, "preamp_ac_step_50.txt"))
+            os.remove(os.path.join(folder, "preamp_ac_50_40.txt"))
             result = self.run_post(folder)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn(" = ", result.stdout)
@@ -128,7 +137,7 @@ class PostScript(unittest.TestCase):
     def test_garbled_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write_all(folder)
-            shutil.copy(os.path.join(CASES, "preamp_ac_garbled.txt"), os.path.join(folder, "preamp_ac_tone_20.txt"))
+            shutil.copy(os.path.join(CASES, "preamp_ac_garbled.txt"), os.path.join(folder, "preamp_ac_20.txt"))
             result = self.run_post(folder)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn(" = ", result.stdout)
