@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import wrdata
+from measure import operating_point, wrdata
 from measure.loop import phase_margin_deg, tian_loop_gain
 
 # (file suffix, ratio, init level)
@@ -94,17 +94,22 @@ def split_deck(source, target, mode):
         handle.write(".end\n")
 
 
-def start_deck(source, nodes, target):
-    """Copy a split deck with the node voltages of a wrnodev file as .nodeset lines."""
-    with open(nodes) as handle:
-        nodesets = [".nodeset " + line[4:] for line in handle if line.startswith(".ic ")]
-    if not nodesets:
-        raise wrdata.MeasureError(f"no node voltages in {nodes}")
-    with open(source) as handle:
-        lines = [line for line in handle if line.split()[:1] != [".end"]]
-    with open(target, "w") as handle:
-        handle.writelines(lines + nodesets)
-        handle.write(".option itl1=1000\n.end\n")
+def probe_aliases(split):
+    """Each probe's inner node against the node that it breaks, as flattened names under xpre.
+
+    A Tian probe's inner node exists only in the split deck, so the power-up of
+    the plain circuit records no voltage for it. With no start there, the init-high
+    operating points failed.
+    """
+    aliases = {}
+    with open(split) as handle:
+        for line in handle:
+            tokens = line.split()
+            if tokens and re.match(r"vloop_\w+$", tokens[0], re.IGNORECASE):
+                aliases[f"xpre.{tokens[1]}"] = tokens[2] if tokens[2] in ("outp", "outn") else f"xpre.{tokens[2]}"
+    if not aliases:
+        raise wrdata.MeasureError(f"no probe in {split}")
+    return aliases
 
 
 # PHASE MARGIN
@@ -157,7 +162,11 @@ if __name__ == "__main__":
         if sys.argv[1:2] == ["split"]:
             split_deck(sys.argv[3], sys.argv[4], sys.argv[2])
         elif sys.argv[1:2] == ["start"]:
-            start_deck(*sys.argv[2:5])
+            operating_point.start_deck(*sys.argv[2:5])
+        elif sys.argv[1:2] == ["start_split"]:
+            operating_point.start_deck(*sys.argv[2:5], aliases=probe_aliases(sys.argv[2]))
+        elif sys.argv[1:2] == ["circuit"]:
+            operating_point.circuit_deck(*sys.argv[2:4])
         else:
             main()
     except wrdata.MeasureError as error:

@@ -16,8 +16,8 @@ Vsig sig 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+shell python3 $ROOT/bench/preamp_loop.py circuit run.sp preamp_loop_circuit.sp
 shell python3 $ROOT/bench/preamp_loop.py split differential run.sp preamp_loop_split.sp
-source preamp_loop_split.sp
 
 foreach init 0 1
   foreach setting 100 50 20
@@ -29,26 +29,37 @@ foreach init 0 1
     if $setting = 20
       set g1 = 1
     end
+
+    * START FROM POWER-UP
+    * init is high from the supply ramp to 2 ms and then takes its setting, so
+    * with init low the last 0.5 ms starts the operating point in the state
+    * that it analyses. That power-up runs on the circuit without probes,
+    * because with the probes' branches in the matrix the step fell to tens of
+    * ns once the circuit had settled (gain 100 at tt, 1.2 ms took 170 s).
+    * With init high the operating point of the probed circuit failed from that
+    * start at every setting, and converges at some settings only from a
+    * 400 us power-up of the probed circuit itself.
+    if $init = 0
+      source preamp_loop_circuit.sp
+    else
+      source preamp_loop_split.sp
+    end
     alterparam gsel1=$g1
     alterparam gsel0=$g0
     alterparam isel=$init
     reset
-
-    * START FROM POWER-UP
-    * With init high the operating point fails from any start, including the
-    * init-low solution. A 400 us power-up with init held high gives the start,
-    * and the first Newton run then needs more than the default 100 iterations.
-    * The transient serves as a start only, so the aid may stay in the circuit.
-    if $init = 1
+    if $init = 0
+      tran 2u 2.5m 0 10u uic
+    else
       tran 2u 400u 0 5u uic
-      wrnodev preamp_loop_nodes.txt
-      shell python3 $ROOT/bench/preamp_loop.py start preamp_loop_split.sp preamp_loop_nodes.txt preamp_loop_start.sp
-      source preamp_loop_start.sp
-      alterparam gsel1=$g1
-      alterparam gsel0=$g0
-      alterparam isel=1
-      reset
     end
+    wrnodev preamp_loop_{$setting}_{$init}_nodes.txt
+    shell python3 $ROOT/bench/preamp_loop.py start_split preamp_loop_split.sp preamp_loop_{$setting}_{$init}_nodes.txt preamp_loop_{$setting}_{$init}_start.sp
+    source preamp_loop_{$setting}_{$init}_start.sp
+    alterparam gsel1=$g1
+    alterparam gsel0=$g0
+    alterparam isel=$init
+    reset
 
     * OPERATING POINT CHECK
     * A failed operating point still lets the AC run, so the post checks the

@@ -1,11 +1,8 @@
 # Operating points of the loop benches
 
-Two of the small-signal loop benches found no operating point by themselves.
+ngspice finds no DC operating point for the closed-loop preamplifier from a cold start. Every small-signal bench (preamp_ac, preamp_noise, preamp_loop, preamp_cmfb, common_mode) therefore runs a 2.5 ms power-up transient first. init is high from the supply ramp to 2 ms and then falls, so the last 0.5 ms is spent in the state that the bench analyses. The node voltages at its end are written with wrnodev, turned into .nodeset lines by measure/operating_point.py, and the circuit is sourced again with them. Each bench writes the output common mode of the operating point, and its post refuses a point outside 1.2 to 2.1 V.
 
-- preamp_loop with init high: every method failed (gmin and source stepping, then a transient op that returned an unpowered circuit near 0 V). The init-low solution as .nodeset lines did not help. A 400 us power-up with init held high, written with wrnodev and sourced again as .nodeset lines, converges when the first Newton run may take 1000 iterations (itl1=1000). Gain 20 at tt still fails that way, as did a 1 ms power-up and itl1=3000.
-- preamp_loop at slow: gain 20 with init low finds no operating point from a cold start. Started from a cold-start gain-50 solution it converged in a separate run. Chained that way inside the bench, one setting then read a loop gain of 3e-8 at 1 Hz, which is not yet understood. A failed operating point prints errors that void the whole run, so the bench prints no slow figure yet.
-- integrator_loop with the real bias block: the bias node xbias.sense turned NaN in gmin stepping. The same 400 us power-up as a start converges at once at tt and fast. At slow it still fails, with or without the nodeset on sense, with a 1.5 ms power-up, noopiter, more gmin steps or gshunt. ngspice's own transient operating point, the last fallback, had returned a circuit near 0 V because the supplies were held at the time-zero value of their ramps. With the ramps dropped from the start deck and the fallback run for 4 ms (`optran 1 1 1 2u 4m 0`), it gives vcm at 1.4999 V and the summing node at 1.4998 V. The output was still drifting through the weak DC path (1.525 V at 1 ms, 1.580 V at 4 ms), so the slow figure is taken about 80 mV off vcm.
-
-In every failure with ngdebug set, the first NaN is xbias.sense, the start-up node that the detector (40u/1u, four fingers) holds at about 3 mV against the 200 um pull-up. The bias block's operating point is the common cause to look at.
-
-The power-up runs only give the start. The AC runs still linearise a proper operating point, and each bench writes the output levels of that point so that its post refuses an operating point that did not converge.
+- With this start every init-low operating point converged at once, at every gain setting and corner. preamp_loop at slow now prints pm_deg at 26 dB, where the cold start had failed.
+- Sourcing again keeps the mismatch draw, because the copy carries the same seed option and the devices in the same order. preamp_ac and common_mode compare delvto of an input device and of a leg follower sink in the loaded and the sourced circuit.
+- With init high the probed circuit still finds no operating point at several settings, from the plain circuit's power-up or from its exact operating point, although the plain circuit converges there. A 400 us power-up of the probed circuit itself gives the start that works at some settings. pm_init_deg is printed at 40 and 34 dB at tt and fast and at 40 dB at slow; at 26 dB (all corners) and 34 dB (slow) the point fails or lands in a state with a loop gain below 1 at 1 Hz. The transient operating point (`optran`) from the probed start stopped with "timestep too small".
+- integrator_loop: the bias node xbias.sense turned NaN in gmin stepping. The 400 us power-up as a start converges at tt and fast. At slow, ngspice's own transient operating point is run for 4 ms with the supply ramps dropped from the start deck (`optran 1 1 1 2u 4m 0`), and gives vcm at 1.4999 V and the summing node at 1.4998 V.
