@@ -118,6 +118,20 @@ class ProbeFiles(unittest.TestCase):
         self.assertIn("XRsa outp cms", text)
         self.assertIn("XN3a d1 vc vss vss", text)
 
+    def test_probe_nodes_start_at_the_broken_nodes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for mode, expected in (("common", {"xpre.loop_c": "xpre.vc"}),
+                                   ("differential", {"xpre.loop_p": "outp", "xpre.loop_n": "outn"})):
+                split = os.path.join(folder, f"{mode}.sp")
+                with open(os.path.join(CASES, "tian_preamp.sp")) as handle, open(split, "w") as target:
+                    target.writelines(preamp_loop.split_preamp(handle.readlines(), mode))
+                self.assertEqual(preamp_loop.probe_aliases(split), expected)
+            plain = os.path.join(folder, "plain.sp")
+            with open(plain, "w") as handle:
+                handle.write("* run\nR1 a 0 1k\n.end\n")
+            with self.assertRaises(wrdata.MeasureError):
+                preamp_loop.probe_aliases(plain)
+
     def test_start_deck_needs_node_voltages(self):
         with tempfile.TemporaryDirectory() as folder:
             deck, nodes, target = (os.path.join(folder, name) for name in ("run.sp", "nodes.txt", "start.sp"))
