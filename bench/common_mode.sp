@@ -16,10 +16,11 @@ let run_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
 let run_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
 
 * START FROM POWER-UP
-* init falls at 2 ms, so the last 0.5 ms starts the operating point with init low
-tran 2u 2.5m 0 10u uic
+* The power-up stops before init falls at 2 ms, and the operating point is
+* found with init low from there, as in preamp_ac
+tran 2u 1.9m 0 10u uic
 wrnodev common_mode_nodes.txt
-shell python3 $ROOT/bench/preamp_loop.py start run.sp common_mode_nodes.txt common_mode_start.sp
+shell python3 $ROOT/bench/preamp_loop.py start_free run.sp common_mode_nodes.txt common_mode_start.sp
 source common_mode_start.sp
 op
 let outcm = (v(outp) + v(outn)) / 2

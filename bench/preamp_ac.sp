@@ -29,14 +29,18 @@ foreach ratio 100 50 20
   end
 
   * START FROM POWER-UP
-  * init falls at 2 ms, so the last 0.5 ms starts the operating point with init low
+  * The power-up stops before init falls at 2 ms, and the operating point is
+  * found with init low from there. Run through the init edge, two of eight
+  * mismatch samples stopped with timestep too small at xbias.sense. The logic
+  * nodes that init set are left without a start, because held at their init
+  * levels they collapsed the slow operating point.
   source preamp_ac_circuit.sp
   alterparam gsel1=$g1
   alterparam gsel0=$g0
   reset
-  tran 2u 2.5m 0 10u uic
+  tran 2u 1.9m 0 10u uic
   wrnodev preamp_ac_{$ratio}_nodes.txt
-  shell python3 $ROOT/bench/preamp_loop.py start preamp_ac_circuit.sp preamp_ac_{$ratio}_nodes.txt preamp_ac_{$ratio}_start.sp
+  shell python3 $ROOT/bench/preamp_loop.py start_free preamp_ac_circuit.sp preamp_ac_{$ratio}_nodes.txt preamp_ac_{$ratio}_start.sp
   source preamp_ac_{$ratio}_start.sp
   alterparam gsel1=$g1
   alterparam gsel0=$g0

@@ -20,12 +20,12 @@ set wr_vecnames
 shell python3 $ROOT/bench/preamp_loop.py split common run.sp preamp_cmfb_split.sp
 
 * START FROM POWER-UP
-* init falls at 2 ms, so the last 0.5 ms starts the operating point with init
-* low. The power-up runs on the circuit without the probe, whose branch made
-* the step collapse in the differential loop bench.
-tran 2u 2.5m 0 10u uic
+* The power-up stops before init falls at 2 ms, and the operating point is
+* found with init low from there, as in preamp_ac. It runs on the circuit
+* without the probe, whose branch made the step collapse in preamp_loop.
+tran 2u 1.9m 0 10u uic
 wrnodev preamp_cmfb_nodes.txt
-shell python3 $ROOT/bench/preamp_loop.py start_split preamp_cmfb_split.sp preamp_cmfb_nodes.txt preamp_cmfb_start.sp
+shell python3 $ROOT/bench/preamp_loop.py start_free_split preamp_cmfb_split.sp preamp_cmfb_nodes.txt preamp_cmfb_start.sp
 source preamp_cmfb_start.sp
 op
 let outcm = (v(outp) + v(outn)) / 2

@@ -163,6 +163,10 @@ if __name__ == "__main__":
             split_deck(sys.argv[3], sys.argv[4], sys.argv[2])
         elif sys.argv[1:2] == ["start"]:
             operating_point.start_deck(*sys.argv[2:5])
+        elif sys.argv[1:2] == ["start_free"]:
+            operating_point.start_deck(*sys.argv[2:5], free_rails=True)
+        elif sys.argv[1:2] == ["start_free_split"]:
+            operating_point.start_deck(*sys.argv[2:5], aliases=probe_aliases(sys.argv[2]), free_rails=True)
         elif sys.argv[1:2] == ["start_split"]:
             operating_point.start_deck(*sys.argv[2:5], aliases=probe_aliases(sys.argv[2]))
         elif sys.argv[1:2] == ["circuit"]:

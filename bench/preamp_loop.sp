@@ -31,9 +31,11 @@ foreach init 0 1
     end
 
     * START FROM POWER-UP
-    * init is high from the supply ramp to 2 ms and then takes its setting, so
-    * with init low the last 0.5 ms starts the operating point in the state
-    * that it analyses. That power-up runs on the circuit without probes,
+    * init is high from the supply ramp to 2 ms and then takes its setting.
+    * For init low the power-up runs to 2.5 ms, through the init edge, because
+    * at slow and 40 dB the probed circuit found no operating point from the
+    * state before the edge (preamp_ac stops before it). It runs on the
+    * circuit without probes,
     * because with the probes' branches in the matrix the step fell to tens of
     * ns once the circuit had settled (gain 100 at tt, 1.2 ms took 170 s).
     * With init high the operating point of the probed circuit failed from that

@@ -13,10 +13,11 @@ set wr_singlescale
 set wr_vecnames
 
 * START FROM POWER-UP
-* init falls at 2 ms, so the last 0.5 ms starts the operating point with init low
-tran 2u 2.5m 0 10u uic
+* The power-up stops before init falls at 2 ms, and the operating point is
+* found with init low from there, as in preamp_ac
+tran 2u 1.9m 0 10u uic
 wrnodev preamp_noise_nodes.txt
-shell python3 $ROOT/bench/preamp_loop.py start run.sp preamp_noise_nodes.txt preamp_noise_start.sp
+shell python3 $ROOT/bench/preamp_loop.py start_free run.sp preamp_noise_nodes.txt preamp_noise_start.sp
 source preamp_noise_start.sp
 op
 let outcm = (v(outp) + v(outn)) / 2

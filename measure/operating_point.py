@@ -9,6 +9,9 @@ from .wrdata import MeasureError
 _NODE_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 _FIGURE_LINE = re.compile(r"^\s*(?:\w+\.)*(\w+)\s*=\s*(\S+)\s*$")
 
+# Logic nodes sit within this of a rail
+RAIL_V = 0.1
+
 # A draw that survives sourcing is reproduced exactly, so only print rounding separates the two values
 DRAW_TOLERANCE = 1e-5
 
@@ -62,16 +65,23 @@ def circuit_deck(source, target):
         handle.write(".end\n")
 
 
-def start_deck(source, nodes, target, aliases=None):
+def start_deck(source, nodes, target, aliases=None, free_rails=False):
     """Copy a deck without its control block, with the node voltages of a wrnodev file as .nodeset lines.
 
     aliases maps a node that the recorded circuit lacks to one that it has,
-    whose voltage the new node is started at. The first Newton run from such a
-    start may take more than the default 100 iterations, so the copy raises
-    itl1.
+    whose voltage the new node is started at. free_rails leaves out every node
+    within RAIL_V of ground or of v(avdd), for a start recorded in another
+    logic state. The first Newton run from such a start may take more than the
+    default 100 iterations, so the copy raises itl1.
     """
     starts = nodesets(nodes)
     recorded = {line.split()[1].lower(): line.split()[-1] for line in starts}
+    if free_rails:
+        if "v(avdd)" not in recorded:
+            raise MeasureError(f"no supply voltage v(avdd) in {nodes}")
+        supply = float(recorded["v(avdd)"])
+        starts = [line for line in starts
+                  if min(abs(float(line.split()[-1])), abs(float(line.split()[-1]) - supply)) >= RAIL_V]
     for node, twin in (aliases or {}).items():
         if f"v({twin.lower()})" not in recorded:
             raise MeasureError(f"no voltage of {twin} in {nodes} to start {node} from")

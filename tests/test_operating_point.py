@@ -47,6 +47,19 @@ class StartDeck(Files):
             operating_point.start_deck(deck, nodes, os.path.join(self.folder, "start.sp"),
                                        aliases={"xpre.loop_c": "xpre.cms"})
 
+    def test_free_rails_drop_the_logic_levels(self):
+        deck = self.write("run.sp", DECK)
+        nodes = self.write("nodes.txt", NODES + ".ic v(avdd) = 3\n.ic v(initb) = 2.95\n.ic v(reset1) = 0.02\n")
+        operating_point.start_deck(deck, nodes, os.path.join(self.folder, "start.sp"), free_rails=True)
+        text = self.read("start.sp")
+        self.assertIn(".nodeset v(outp) = 1.6474\n", text)
+        self.assertNotIn("initb", text)
+        self.assertNotIn("reset1", text)
+        self.assertNotIn("v(avdd)", text)
+        with self.assertRaises(MeasureError):
+            operating_point.start_deck(deck, self.write("nodes.txt", NODES), os.path.join(self.folder, "start.sp"),
+                                       free_rails=True)
+
     def test_no_node_voltages_fail(self):
         deck = self.write("run.sp", DECK)
         with self.assertRaises(MeasureError):
