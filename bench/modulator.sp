@@ -59,20 +59,17 @@ set wr_vecnames
 save v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s) i(Vpg) i(Vint) i(Vcmp)
 tran 5u 152.2625m 0 10u uic
 
-meas tran idd_pg avg i(Vpg) from=140m to=150m
-meas tran idd_int avg i(Vint) from=140m to=150m
-meas tran idd_cmp avg i(Vcmp) from=140m to=150m
-let idd_phase_ua = idd_pg * 1e6
-let idd_integrator_ua = idd_int * 1e6
-let idd_comparator_ua = idd_cmp * 1e6
-print idd_phase_ua idd_integrator_ua idd_comparator_ua
-
-linearize v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s)
+* SUPPLY CHARGE AND OUTPUTS
+* Written at the solver's own time points, not linearized: vint moves within 100 ns of a clk
+* edge, and a coarse grid would mix the next transfer into the value read before the edge.
+let charge_phase = integ(i(Vpg))
+let charge_integrator = integ(i(Vint))
+let charge_comparator = integ(i(Vcmp))
 let clk = v(clk)
 let up = v(up)
 let down = v(down)
 let vint = v(vint)
 let vdiff = v(inp_s) - v(inn_s)
-wrdata modulator.txt clk up down vint vdiff
+wrdata modulator.txt clk up down vint vdiff charge_phase charge_integrator charge_comparator
 .endc
 .end

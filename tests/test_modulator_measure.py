@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -19,10 +20,14 @@ LEVELS = np.linspace(-0.8, 0.8, 7) * FULL_SCALE
 PERIODS = 40
 
 
-def ideal_run(levels=LEVELS, per_level=PERIODS + 3, bow=0.0, grid=5e-6, dvdd=1.2):
+def ideal_run(levels=LEVELS, per_level=PERIODS + 3, bow=0.0, grid=5e-6, dvdd=1.2, settle=100e-9,
+              breakpoints=True):
     """Waveforms of a first-order three-level modulator, sampled as the bench writes them.
 
     bow adds bow * x**2 / FULL_SCALE to the integrated input, so the density is u + bow u**2.
+    vint takes each transfer settle seconds after the clk rising edge. With breakpoints, a
+    sample also falls where each clk ramp starts and ends, as ngspice places one at every PWL
+    corner.
     """
     periods = len(levels) * per_level + 4
     edges = 252.5e-6 + PERIOD * np.arange(periods)
@@ -40,6 +45,10 @@ def ideal_run(levels=LEVELS, per_level=PERIODS + 3, bow=0.0, grid=5e-6, dvdd=1.2
         decision[n] = last
 
     time = np.arange(0.0, edges[-1] + PERIOD / 2, grid)
+    if breakpoints:
+        flips = np.concatenate([edges, edges + PERIOD / 2])
+        corners = np.concatenate([flips - 50e-9, flips + 50e-9])
+        time = np.union1d(time, corners[corners > 0])
     number = np.searchsorted(edges, time, side="right") - 1
     phase = time - edges[np.maximum(number, 0)]
     clock = np.where((number >= 0) & (phase < PERIOD / 2), dvdd, 0.0)
@@ -48,12 +57,42 @@ def ideal_run(levels=LEVELS, per_level=PERIODS + 3, bow=0.0, grid=5e-6, dvdd=1.2
     current = np.where(made >= 0, decision[np.maximum(made, 0)], 0)
     up = np.where(current > 0, dvdd, 0.0)
     down = np.where(current < 0, dvdd, 0.0)
-    settled = np.searchsorted(edges + 10e-6, time, side="right") - 1
+    settled = np.searchsorted(edges + settle, time, side="right") - 1
     vint = 1.65 + np.where(settled >= 0, held[np.maximum(settled, 0)], 0.0)
     # the input steps in mid-p2 of the period before the new level is first integrated
     changed = np.searchsorted(edges - PERIOD / 4, time, side="right")
     vdiff = level_of[np.clip(changed, 0, periods - 1)]
     return time, clock, up, down, vint, vdiff
+
+
+SUPPLY_UA = {"idd_phase_ua": 1.0, "idd_integrator_ua": 22.0, "idd_comparator_ua": 4.0}
+SUPPLY_CHARGES = {"idd_phase_ua": "charge_phase", "idd_integrator_ua": "charge_integrator",
+                  "idd_comparator_ua": "charge_comparator"}
+
+BENCH_SPEC = importlib.util.spec_from_file_location("modulator_bench", os.path.join(ROOT, "bench", "modulator.py"))
+BENCH = importlib.util.module_from_spec(BENCH_SPEC)
+BENCH_SPEC.loader.exec_module(BENCH)
+
+
+def run_post_script(run, drop=None):
+    """bench/modulator.py on a run written as the deck writes it, with constant supply currents."""
+    time = run[0]
+    names = ["time", "clk", "up", "down", "vint", "vdiff"]
+    columns = list(run)
+    for name, current in SUPPLY_UA.items():
+        if SUPPLY_CHARGES[name] != drop:
+            names.append(SUPPLY_CHARGES[name])
+            columns.append(current * 1e-6 * time)
+    with tempfile.TemporaryDirectory() as folder:
+        np.savetxt(os.path.join(folder, "modulator.txt"), np.column_stack(columns),
+                   header=" ".join(names), comments="")
+        return subprocess.run([sys.executable, "bench/modulator.py"], cwd=ROOT, capture_output=True,
+                              env=dict(os.environ, SIGNOFF_DIR=folder), text=True)
+
+
+def read_figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
 def expected_inl(bow):
@@ -181,15 +220,64 @@ class BadInput(unittest.TestCase):
             self.assertNotIn(b"inl_pct", done.stdout)
 
     def test_post_script_reads_an_ideal_run(self):
-        with tempfile.TemporaryDirectory() as folder:
-            columns = np.column_stack(ideal_run())
-            np.savetxt(os.path.join(folder, "modulator.txt"), columns,
-                       header="time clk up down vint vdiff", comments="")
-            done = subprocess.run([sys.executable, "bench/modulator.py"], cwd=ROOT, capture_output=True,
-                                  env=dict(os.environ, SIGNOFF_DIR=folder), text=True)
-            self.assertEqual(done.returncode, 0, done.stderr)
-            figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-            self.assertLess(float(figures["inl_pct"]), 0.05)
+        done = run_post_script(ideal_run())
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = read_figures(done.stdout)
+        self.assertLess(figures["inl_pct"], 0.05)
+        self.assertAlmostEqual(figures["pulse_step_v"], STEP, delta=0.001)
+
+    def test_post_script_fails_on_a_coarse_grid(self):
+        # a 5 us grid puts a sample after each edge into the vint read before it
+        run = ideal_run(breakpoints=False)
+        biased = modulator.linearity(*run)
+        self.assertLess(biased["step_v"], 0.8 * STEP)
+        done = run_post_script(run)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no sample between", done.stderr)
+        self.assertNotIn("inl_pct", done.stdout)
+
+    def test_post_script_fails_without_a_supply(self):
+        done = run_post_script(ideal_run(), drop="charge_comparator")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("idd_", done.stdout)
+
+
+class Supply(unittest.TestCase):
+    def test_post_script_reads_each_supply(self):
+        done = run_post_script(ideal_run())
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = read_figures(done.stdout)
+        for name, current in SUPPLY_UA.items():
+            self.assertAlmostEqual(figures[name] / current, 1.0, delta=0.002)
+
+    def test_ripple_averages_out(self):
+        time = np.linspace(0.0, 0.152, 30001)
+        current = 20e-6 + 10e-6 * np.sign(np.sin(2 * np.pi * 2000 * time))
+        charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+        self.assertAlmostEqual(BENCH.supply_current(time, charge, 0.140, 0.150) / 20e-6, 1.0, delta=0.005)
+
+    def test_window_outside_the_run_fails(self):
+        time = np.linspace(0.0, 0.145, 1001)
+        with self.assertRaises(wrdata.MeasureError):
+            BENCH.supply_current(time, 1e-6 * time, 0.140, 0.150)
+        with self.assertRaises(wrdata.MeasureError):
+            BENCH.supply_current(time, 1e-6 * time, 0.120, 0.110)
+
+
+class Sampling(unittest.TestCase):
+    def test_samples_at_each_ramp_pass(self):
+        time, clock = ideal_run()[:2]
+        BENCH.check_sampling(time, clock)
+
+    def test_late_sample_fails(self):
+        time, clock = ideal_run(breakpoints=False)[:2]
+        with self.assertRaises(wrdata.MeasureError):
+            BENCH.check_sampling(time, clock)
+
+    def test_flat_clock_fails(self):
+        time = np.linspace(0.0, 0.01, 1001)
+        with self.assertRaises(wrdata.MeasureError):
+            BENCH.check_sampling(time, np.zeros_like(time))
 
 
 if __name__ == "__main__":
