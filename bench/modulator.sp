@@ -56,6 +56,8 @@ XCdn_w down 0 cparasitic c=20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* steps at clk edges come down to a few ps, which wrdata's default digits would merge
+set numdgt=15
 save v(clk) v(up) v(down) v(vint) v(inp_s) v(inn_s) i(Vpg) i(Vint) i(Vcmp)
 tran 5u 152.2625m 0 10u uic
 
