@@ -24,3 +24,5 @@ The same stops came back in the whole-channel deck with the pass-gate block, at 
 We now write every 100 ns edge of clk, rst_n, ref and the modulation as four straight pieces, so the solver meets a corner every 25 ns and its step cannot grow across the input inverters' switching point. bench/clock_sources.py writes the sources of the channel and modulator benches edge by edge (a PWL with r= repeats its shape but dropped those corners, and the channel then stopped at the first repeated edge, 0.75 ms). With the pass-gate block and a 10 us maximum step, 6 ms of the channel deck ran through at tt, slow and fast (four pieces at tt and fast, twenty at tt and slow). Looser settings still stop: reltol 3e-4 at 2.75 ms and trtol 7 (`set xtrtol=7`) at 1.25 ms, both at tt.
 
 The node whose iterate first turns into nan is still not found, so the fix is in the stimulus, not in the circuit.
+
+The plate phases and the second Cint orientation have since been given a delay of about 18 ns, because gaps of 0.3 to 4 ns left no margin for skew (see the delay-cost note).
