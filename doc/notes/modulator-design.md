@@ -6,10 +6,11 @@ The modulator is a first-order, three-level switched-capacitor loop. One single-
 
 ### phase_generator
 
-- clk, rst_n and chop are shifted from dvdd to avdd by cross-coupled shifters. Their pull-downs are 4/0.5 um against 0.5/4 um loads, so they flip with 1.08 V on the gate at ss and 0 C.
-- p1 and p2 come from two cross-coupled NOR gates. Each side feeds back through two rhigh/MIM delays, the plate delay (p1d, p2d, about 1.4 us at tt) and the non-overlap delay (about 2.1 us). The summing-node switches therefore open first and the plate switches about 1.4 us later.
-- chop is delayed by about 0.5 us before a latch that is transparent while p1 is high. The counter changes chop just after clk rises, while p1 is still falling, and the delay keeps the new value out of the latch until p1 has closed.
-- cn/cnb and cf/cfb come from a second NOR pair with 0.5 us delays, so the orientation of Cint changes with a break-before-make gap inside p1.
+- clk, rst_n and chop are shifted from dvdd to avdd by cross-coupled shifters. Their input inverter is 4 um long, and their pull-downs are 6/0.5 um against 0.5/4 um loads, so they flip with 1.08 V on the gate at ss and 0 C.
+- p1 passes the shifted clkb while p2d is low and is held low otherwise, and p2 passes clk while p1d is low, so neither phase rises before the other's plate switches have opened.
+- p1d = nand(p1b, p1_ramp) and p2d likewise. p1_ramp is p1 inverted by a 10 um long inverter on 96 fF, so p1d rises with p1 and falls about 18 ns after it. The summing-node switches therefore open first and the plate switches about 18 ns later, while both close together at the start of a phase.
+- chop is taken by a master latch while p2 is high and passed on by a slave latch while p1 is high, so a change that leaves the counter just after clk rises reaches Cint inside the next p1.
+- cnb = nand(s_qb, cf_ramp) and cfb = nand(s_q, cn_ramp), so a change of chop opens one orientation at once and closes the other about 18 ns later.
 
 ### integrator
 
@@ -35,15 +36,20 @@ The modulator is a first-order, three-level switched-capacitor loop. One single-
 
 ## Timing
 
-| Interval | tt | slow | fast, avdd 3.0 V, dvdd 1.08 V |
+Each interval is taken between mid-supply crossings, from a 3.3 ms cut of the modulator bench with chop toggled (schematic).
+
+| Interval, ns | tt | slow | fast |
 |---|---|---|---|
-| p1 falling to p2 rising (and the reverse), us | 3.46 | 4.99 | 2.13 |
-| p1d falling to p2 rising, us | 2.07 | 2.99 | 1.27 |
-| break-before-make gap cn to cf, us | 0.55 | 0.78 | 0.34 |
-| p2d falling to cn falling after a chop change, us | 2.07 | 2.99 | 1.27 |
+| clk crossing to p1 falling | 44.5 | 58.6 | 34.7 |
+| p1 falling to p1d falling | 17.9 | 21.4 | 16.1 |
+| p1d falling to p2 rising | 1.3 | 1.6 | 1.2 |
+| p2 falling to p2d falling | 17.9 | 21.4 | 16.1 |
+| p2d falling to p1 rising | 1.3 | 1.5 | 1.2 |
+| cn falling to cf rising after a chop change | 18.3 | 21.8 | 16.6 |
+| clk crossing to the last phase event | 86.6 | 110.5 | 72.4 |
 
 ## Benches
 
 - integrator_loop breaks the OTA output with a Tian probe while the integrator's own p2 network (Cs to inn, Cref to vcm, Cint in normal orientation) and a window_comparator load vint. A weakly conducting reset device sets the operating point.
 - modulator runs the three blocks from the bias block with seven static inputs from -80% to +80% of full scale, 43 clock periods each, without a reset between them. The input steps in mid-p2. bench/modulator.py counts up - down at 40 clk rising edges of each input, starting two edges after the step, and corrects each count by the change of vint over its window in pulse steps. The pulse step is fitted from vint's move each clock against the held decision. The script fails unless all seven windows are complete.
-- The modulator bench starts from a supply ramp under reset (see the start-up note), and it needs a 1 us maximum step with trtol=1 (see the timestep note).
+- The modulator bench starts from a supply ramp under reset (see the start-up note). It runs at a 10 us maximum step with trtol=1, with every clk and rst_n edge in four straight pieces (see the gate-delay note), and writes its vectors at the solver's own time points (see the read-grid note).
