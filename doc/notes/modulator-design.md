@@ -52,4 +52,4 @@ Each interval is taken between mid-supply crossings, from a 3.3 ms cut of the mo
 
 - integrator_loop breaks the OTA output with a Tian probe while the integrator's own p2 network (Cs to inn, Cref to vcm, Cint in normal orientation) and a window_comparator load vint. A weakly conducting reset device sets the operating point.
 - modulator runs the three blocks from the bias block with seven static inputs from -80% to +80% of full scale, 43 clock periods each, without a reset between them. The input steps in mid-p2. bench/modulator.py counts up - down at 40 clk rising edges of each input, starting two edges after the step, and corrects each count by the change of vint over its window in pulse steps. The pulse step is fitted from vint's move each clock against the held decision. The script fails unless all seven windows are complete.
-- The modulator bench starts from a supply ramp under reset (see the start-up note). It runs at a 10 us maximum step with trtol=1, with every clk and rst_n edge in four straight pieces (see the gate-delay note), and writes its vectors at the solver's own time points (see the read-grid note).
+- The modulator bench starts from a supply ramp under reset (see the start-up note). It runs at a 10 us maximum step with trtol=1, with every clk and rst_n edge in four straight pieces (see Gate-delay phase generator stops at clock edges), and writes its vectors at the solver's own time points (see Pulse step read from a coarse grid).

@@ -1,9 +1,23 @@
-# Modulator linearity with the gate-delay phase generator
+# Modulator linearity
 
-With the gate-delay phase generator the modulator bench (seven static inputs, 40 periods each, 10 us maximum step) read an INL of 0.66% at tt, 1.65% at slow and 1.06% at fast, against 1% (schematic, `signoff sim` of the modulator bench at each corner). The RC-delayed block had read 0.0029% at tt with 100 periods an input. The same bench at a 1 us maximum step read 0.64% at tt, so the long step is not the cause.
+The modulator bench holds seven static inputs from -80% to +80% of full scale for 43 clock periods each, counts up - down over 40 of them and corrects each count by the change of vint over its window in pulse steps. The pulse step is fitted from vint's move each clock against the held decision, and INL is the largest distance of a corrected count from the least-squares line, in % of the pulse limit.
 
-The pulse step that the bench fits is 0.175 V at tt, and vint moves by about 0.6 of the ideal Cs/Cint and Cref Vr/Cint for both the input and the reference charge, so the full scale (0.198 V) is right. The input's share of the vint move grows with its size, from 0.96 to 1.04 V/V between the inner and outer inputs, and that is the INL.
+## Results
 
-The same bench with the RC-delayed block in place of the gate-delay one, at a 1 us maximum step, read 0.0036% at tt with a pulse step of 0.331 V, the ideal Cref Vr/Cint (signoff sim, a configuration copy pointing at the committed RC-delayed netlist). The loss of about half of each charge packet therefore comes from the gate-delay phase generator. We suspect the bottom-plate timing: the plate switches (p1d, p2d) now open one or two gate delays (0.3 to 4 ns) after the summing-node switches (p1, p2), where the RC-delayed block gave about 1.4 us, so part of the plate switches' signal-dependent charge still reaches Cs. An overlap of the Cint orientation switches (cn, cf) would also lose charge each clock. Neither is shown yet by a run. The next step is to probe p1, p1d, cn and cf in the modulator bench, give the plate phases a delay of tens of nanoseconds, and rerun the bench at every corner.
+Schematic, `signoff sim signoff/forlock.toml modulator --corner CORNER --samples 0` (for slow and fast, an unchanged copy of that configuration under build/, so that two corners could run at once). CPU time is ngspice's user time on one thread with five to seven other simulations on the machine. Points are the transient's data rows over the 304.5 clock periods of the run.
 
-The whole-channel count does not show the loss, because signal and reference charge scale together (50, 52 and 53 at tt, slow and fast).
+| Corner | inl_pct | Pulse step, V | Ideal Cref Vr/Cint, V | CPU, minutes | Points a period |
+|---|---|---|---|---|---|
+| tt | 0.0121 | 0.3308 | 0.331 | 25.7 | 1,013 |
+| slow | 0.0088 | 0.3009 | 0.300 | 26.4 | 1,018 |
+| fast | 0.0041 | 0.3609 | 0.360 | 27.0 | 1,025 |
+
+The limit is 1%. Supply currents from the same runs (140 to 150 ms, at +80% of full scale): integrator 22.3, 20.7 and 24.2 uA at tt, slow and fast, comparators 4.09, 3.80 and 4.43 uA, phase generator 0.009, 0.007 and 0.012 uA. integrator_loop read a phase margin of 92.5 degrees at tt after the change (`signoff sim signoff/forlock.toml integrator_loop --corner tt --samples 0`), as before, since neither the integrator nor that bench holds the phase generator.
+
+## Earlier readings
+
+The same bench first read 0.66% at tt, 1.65% at slow and 1.06% at fast, with a pulse step of 0.175 V at tt. The charge packets were whole, and the error came from reading vint off a 5 us linearized grid (see Pulse step read from a coarse grid). Read from the solver's own time points, the phase generator without plate delay gave 0.0112% and a pulse step of 0.3308 V at tt, in 20.7 minutes of CPU and 745 points a period (a run at tt whose 10-digit time column merged 1,922 pairs of close points, dropped before the measurement; the deck now writes 15 digits).
+
+## Run time
+
+Neither phase generator meets the simulation budget of 15 minutes a corner and 500 points a period. The 18 ns plate delay costs a second burst of points at every clock edge, which took the run from 745 to about 1,015 points a period and from 20.7 to 25.7 minutes at tt (see Cost of the plate delay). Most of the remaining points sit in the bursts themselves, 100 to 170 points each at steps down to 5 ps, so the next saving must come from fewer gates switching on their own at each edge.

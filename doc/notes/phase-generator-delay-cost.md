@@ -4,4 +4,4 @@ The gate-delay phase generator switched every phase of a clock edge within about
 
 The first version delayed both edges of p1d and p2d through that cell and two inverters. In the same 3.3 ms cut it took 9,203 points against 5,830, because each edge then had three bursts (p1, then p1d with p2, then p2d), and every burst of gates costs 100 to 170 points at steps down to 5 ps however far apart the bursts lie. A cell of 7.5 ns cost the same as one of 18 ns.
 
-We now delay only the falling edge: p1d = nand(p1b, p1_ramp) rises with p1 and falls about 18 ns after it, and p2 waits for p1d. Both switches of a phase close together, which bottom-plate sampling allows, and the ramp's later move reaches only a gate whose output is already held. cn and cf use the same gate, each closing about 18 ns after the other has opened. This leaves two bursts an edge, and the cut took 8,481 points, 45% more than with no delay. Over the whole modulator run at tt the cost is 36% (about 1,015 points a period against 745, and 28 minutes of CPU against 20.7). The figures of every corner are in the linearity note.
+We now delay only the falling edge: p1d = nand(p1b, p1_ramp) rises with p1 and falls about 18 ns after it, and p2 waits for p1d. Both switches of a phase close together, which bottom-plate sampling allows, and the ramp's later move reaches only a gate whose output is already held. cn and cf use the same gate, each closing about 18 ns after the other has opened. This leaves two bursts an edge, and the cut took 8,481 points, 45% more than with no delay. Over the whole modulator run at tt the cost is 36%, 1,013 points a period against 745 and 25.7 minutes of CPU against 20.7. The figures of every corner are in Modulator linearity.
