@@ -1,6 +1,6 @@
 * ramp falls in about 20 ns after in rises and the reverse; the long inverter charges 96 fF in a
 * straight edge, so it costs few time points, and the gate behind it switches as ramp crosses
-* its threshold
+* its threshold; PMOS three times as wide for equal rise and fall
 .subckt phase_delay in ramp avdd vss
 XMd_n ramp in vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 XMd_p ramp in avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1
