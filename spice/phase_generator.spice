@@ -1,12 +1,3 @@
-* ramp falls in about 20 ns after in rises and the reverse; the long inverter charges 96 fF in a
-* straight edge, so it costs few time points, and the gate behind it switches as ramp crosses
-* its threshold; PMOS three times as wide for equal rise and fall
-.subckt phase_delay in ramp avdd vss
-XMd_n ramp in vss vss sg13_hv_nmos w=0.5u l=10u ng=1
-XMd_p ramp in avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1
-XCd ramp vss cap_cmim w=8u l=8u
-.ends phase_delay
-
 .subckt phase_generator clk rst_n chop p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb avdd dvdd vss
 
 * CLOCK LEVEL SHIFTER
@@ -65,35 +56,27 @@ XMch_hb_p ch_hb ch_x avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMg1_n p1 p2db clk_hb vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMg1_p p1 p2d clk_hb avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMk1 p1 p2d vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* p1b clocks the chop latch and enables p1d
+* p1db and then p1d follow p1, so the plate switches open after the summing-node switch;
+* switch drivers 1/2 um
+XMp1db_n p1db p1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMp1db_p p1db p1 avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMp1d_n p1d p1db vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMp1d_p p1d p1db avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
+* p1b only clocks the chop latch
 XMp1b_n p1b p1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMp1b_p p1b p1 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-* p1d = nand(p1b, p1_ramp) rises with p1 but falls only when p1 has been low for about 20 ns,
-* so the plate switches open well after the summing-node switch and p2 waits for them. At the
-* start of a phase both switches close together, and p1_ramp then falls while p1b already
-* holds p1d, so the delay adds no switching event there. Driver strength 1/2 um.
-Xd1 p1 p1_ramp avdd vss phase_delay
-XMp1d_na p1d p1b p1d_s vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMp1d_nb p1d_s p1_ramp vss vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMp1d_pa p1d p1b avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMp1d_pb p1d p1_ramp avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMp1db_n p1db p1d vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMp1db_p p1db p1d avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * P2 SIDE
 * p2 passes clk while p1d is low, the mirror of the p1 side
 XMg2_n p2 p1db clk_h vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMg2_p p2 p1d clk_h avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMk2 p2 p1d vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMp2db_n p2db p2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMp2db_p p2db p2 avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMp2d_n p2d p2db vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMp2d_p p2d p2db avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMp2b_n p2b p2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMp2b_p p2b p2 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-Xd2 p2 p2_ramp avdd vss phase_delay
-XMp2d_na p2d p2b p2d_s vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMp2d_nb p2d_s p2_ramp vss vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMp2d_pa p2d p2b avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMp2d_pb p2d p2_ramp avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMp2db_n p2db p2d vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMp2db_p p2db p2d avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 * CHOP MASTER LATCH
 * Transparent while p2 is high. chop leaves the counter a few ns after clk rises, when p1 may
@@ -124,24 +107,23 @@ XMs_qb_n s_qb s_q vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMs_qb_p s_qb s_q avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 
 * BREAK BEFORE MAKE
-* cnb = nand(s_qb, cf_ramp), so cn closes only when cf has been low for about 20 ns, and cf the
-* reverse; a change of chop therefore opens one orientation at once and closes the other about
-* 20 ns later. Driver strength 1/2 um.
-XMcnb_na cnb s_qb cnb_s vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMcnb_nb cnb_s cf_ramp vss vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMcnb_pa cnb s_qb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMcnb_pb cnb cf_ramp avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
+* cn follows s_qb while cf is low and is held low while cf is high, and cf the reverse, so each
+* closes only after the other's driven output has fallen; minimum pass gates, drivers 1/2 um
+XMgn_n bn cfb s_qb vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMgn_p bn cf s_qb avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMkn bn cf vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMcnb_n cnb bn vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMcnb_p cnb bn avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMcn_n cn cnb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMcn_p cn cnb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-Xdn cn cn_ramp avdd vss phase_delay
 
-XMcfb_na cfb s_q cfb_s vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMcfb_nb cfb_s cn_ramp vss vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMcfb_pa cfb s_q avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-XMcfb_pb cfb cn_ramp avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMgf_n bf cnb s_q vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMgf_p bf cn s_q avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMkf bf cn vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMcfb_n cfb bf vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMcfb_p cfb bf avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMcf_n cf cfb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMcf_p cf cfb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-Xdf cf cf_ramp avdd vss phase_delay
 
 * WIRES TO THE INTEGRATOR
 XCw_p1 p1 vss cparasitic c=10f

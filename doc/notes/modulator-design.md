@@ -8,9 +8,9 @@ The modulator is a first-order, three-level switched-capacitor loop. One single-
 
 - clk, rst_n and chop are shifted from dvdd to avdd by cross-coupled shifters. Their input inverter is 4 um long, and their pull-downs are 6/0.5 um against 0.5/4 um loads, so they flip with 1.08 V on the gate at ss and 0 C.
 - p1 passes the shifted clkb while p2d is low and is held low otherwise, and p2 passes clk while p1d is low, so neither phase rises before the other's plate switches have opened.
-- p1d = nand(p1b, p1_ramp) and p2d likewise. p1_ramp is p1 inverted by a 10 um long inverter on 96 fF, so p1d rises with p1 and falls about 18 ns after it. The summing-node switches therefore open first and the plate switches about 18 ns later, while both close together at the start of a phase.
+- p1db and then p1d follow p1 through two inverters, so the plate switches open one to two gate delays after the summing-node switch.
 - chop is taken by a master latch while p2 is high and passed on by a slave latch while p1 is high, so a change that leaves the counter just after clk rises reaches Cint inside the next p1.
-- cnb = nand(s_qb, cf_ramp) and cfb = nand(s_q, cn_ramp), so a change of chop opens one orientation at once and closes the other about 18 ns later.
+- cn follows the chop latch while cf is low and is held low while cf is high, and cf the reverse, so each orientation closes only after the other has opened.
 
 ### integrator
 
@@ -36,17 +36,7 @@ The modulator is a first-order, three-level switched-capacitor loop. One single-
 
 ## Timing
 
-Each interval is taken between mid-supply crossings, from a 3.3 ms cut of the modulator bench with chop toggled (schematic).
-
-| Interval, ns | tt | slow | fast |
-|---|---|---|---|
-| clk crossing to p1 falling | 44.5 | 58.6 | 34.7 |
-| p1 falling to p1d falling | 17.9 | 21.4 | 16.1 |
-| p1d falling to p2 rising | 1.3 | 1.6 | 1.2 |
-| p2 falling to p2d falling | 17.9 | 21.4 | 16.1 |
-| p2d falling to p1 rising | 1.3 | 1.5 | 1.2 |
-| cn falling to cf rising after a chop change | 18.3 | 21.8 | 16.6 |
-| clk crossing to the last phase event | 86.6 | 110.5 | 72.4 |
+In a 3.3 ms cut of the modulator bench at tt (schematic, `save all`), p1 fell 44.5 ns after the clk crossing, p1d 0.5 ns after p1 and p2 rose 0.3 ns after that. Every phase of an edge therefore switches within about a nanosecond, in one burst of time points. Slow and fast were not probed for these intervals. A plate delay of about 18 ns was tried and taken out again for its cost (see Cost of the plate delay).
 
 ## Benches
 

@@ -25,4 +25,4 @@ We now write every 100 ns edge of clk, rst_n, ref and the modulation as four str
 
 The node whose iterate first turns into nan is still not found, so the fix is in the stimulus, not in the circuit.
 
-The plate phases and the second Cint orientation have since been given a delay of about 18 ns, because gaps of 0.3 to 4 ns left no margin for skew (see Cost of the plate delay).
+A delay of about 18 ns on the plate phases and the second Cint orientation was tried for margin against skew, and taken out again for its cost in time points (see Cost of the plate delay).
