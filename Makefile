@@ -6,11 +6,18 @@ PYTHON ?= python3
 COSIM := build/cosim/lockin_counter_cosim.vvp
 RTL := rtl/lockin_counter.sv rtl/lockin_counter_cosim.sv
 
-.PHONY: all build sim test signoff clean
+.PHONY: all build layout sim test signoff clean
 
 all: build
 
-build: $(COSIM)
+build: $(COSIM) layout
+
+# The preamp core's GDS is drawn by a klayout.db script, which needs the
+# kit's Python and PCells.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/preamp_core.py build/layout/preamp_core.gds
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)

@@ -49,9 +49,10 @@ XM1 d1 sa tail tail sg13_hv_pmos w=400u l=10u ng=10
 XM2 d2 sb tail tail sg13_hv_pmos w=400u l=10u ng=10
 
 * INPUT CAPACITORS
-* 100 units of 0.2 pF as one plate, top plate on the summing node
-XCAa sa ina cap_cmim w=115.5u l=115.5u
-XCAb sb inb cap_cmim w=115.5u l=115.5u
+* 100 units of 0.2 pF, drawn in the common-centroid array with CB, top plate
+* on the summing node
+XCAa sa ina cap_cmim w=11.55u l=11.55u m=100
+XCAb sb inb cap_cmim w=11.55u l=11.55u m=100
 
 * GAIN DECODE
 * Unit 1 is always in, unit 2 joins for 34 dB, units 3 to 5 for 26 dB
