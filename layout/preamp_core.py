@@ -297,6 +297,16 @@ def build_rows(drawing, blocks, width):
     return rows
 
 
+def mirrored(left_rows, right_rows, width):
+    """Side B's rows, built like side A's, as the mirror image of side A's about the row's centre."""
+    for left_row, right_row in zip(left_rows, right_rows):
+        for a, b in zip(left_row.items, right_row.items):
+            b.x = width - a.x - a.width
+            b.mirrored = True
+        left_row.items += right_row.items
+    return left_rows
+
+
 # CAPACITOR ARRAY
 
 def unit_roles():
@@ -412,7 +422,7 @@ def draw_array(drawing):
             if role in (1, 2, 3):
                 drawing.square("Via3", x, bottom, VIA)
                 drawing.box("Metal4", x - 0.3, bottom - 0.3, x + 0.3, bottom + 0.3)
-                terminals[f"{prefix}{role}"] = (x, bottom)
+                terminals[f"{prefix}{role}"] = [(x, bottom)]
         net = "ina" if side == "A" else "inb"
         drawing.label("Metal3", net, outward(side, m3["main"]), height / 2)
 
@@ -422,7 +432,7 @@ def draw_array(drawing):
         drawing.square("Metal5", x, -4.0, 1.0)
         drawing.square("Via4", x, -4.0, VIA)
         drawing.square("Metal4", x, -4.0, 0.6)
-        terminals["sa" if side == "A" else "sb"] = (x, -4.0)
+        terminals["sa" if side == "A" else "sb"] = [(x, -4.0)]
 
         # Dummy plates: TopMetal2 bus down to Metal4, joined by Metal3 to the bottom-plate bus
         x = outward(side, vss_bus)
@@ -436,14 +446,34 @@ def draw_array(drawing):
         drawing.box("Metal3", min(inner, x) - 0.2, -7.2, max(inner, x) + 0.2, -6.8)
         drawing.square("Via3", x, -7.0, VIA)
         drawing.box("Metal4", x - 0.3, -7.3, x + 0.3, -3.0)
-        terminals.setdefault("vss", (x, -3.3))
-        terminals["vss" + side] = (x, -3.3)
+        terminals.setdefault("vss", []).append((x, -3.3))
     return width, height, terminals, roles
 
 
 # ROUTING
 
+def mirror(net):
+    """The other side's net, or None for a net that both sides share."""
+    pairs = {"sa": "sb", "ina": "inb", "outn": "outp", "la": "lb", "d1": "d2"}
+    pairs |= {b: a for a, b in pairs.items()}
+    if net in pairs:
+        return pairs[net]
+    if re.fullmatch(r"p[ab]\d", net):
+        return net.replace("pa", "pb") if net[1] == "a" else net.replace("pb", "pa")
+    if net.startswith("Xleg"):
+        return net.replace("Xlega", "Xlegb") if net[4] == "a" else net.replace("Xlegb", "Xlega")
+    return None
+
+
+def side_of(net):
+    if mirror(net) is None:
+        return None
+    return "A" if net in ("sa", "ina", "outn", "la", "d1") or net.startswith(("pa", "Xlega")) else "B"
+
+
 class Channel:
+    """Tracks of one channel. A net and its mirror share one track where each stays in its own half."""
+
     def __init__(self, name, top):
         self.name, self.top = name, top
         self.pins = {}      # net: [x]
@@ -453,16 +483,35 @@ class Channel:
     def add(self, net, x):
         self.pins.setdefault(net, []).append(x)
 
-    def arrange(self):
-        nets = sorted(self.pins, key=lambda n: (0 if n in SENSITIVE else 3 if FEEDBACK.match(n) else 2, n))
-        if any(n in SENSITIVE for n in nets) and "vss" not in nets:
+    def arrange(self, centre):
+        keys = {}
+        for net in self.pins:
+            other = mirror(net)
+            key = net
+            if other in self.pins and self.halved(net, centre) and self.halved(other, centre):
+                key = net if side_of(net) == "A" else other
+            keys.setdefault(key, []).append(net)
+        if any(n in SENSITIVE for n in self.pins) and "vss" not in keys:
             self.pins["vss"] = []
-        if any(n in SENSITIVE for n in nets):
-            nets = [n for n in nets if n in SENSITIVE] + ["vss"] + [n for n in nets if n not in SENSITIVE and n != "vss"]
-        self.order = nets
-        for number, net in enumerate(nets):
-            self.y[net] = self.top - 0.5 - number * TRACK
-        return self.top - 0.5 - (len(nets) - 1) * TRACK - 0.5 if nets else self.top - 1.0
+            keys["vss"] = ["vss"]
+
+        def rank(key):
+            nets = keys[key]
+            if any(n in SENSITIVE for n in nets):
+                return (0, key)
+            if key == "vss" and any(n in SENSITIVE for n in self.pins):
+                return (1, key)
+            return (3 if any(FEEDBACK.match(n) for n in nets) else 2, key)
+
+        self.order = [net for key in sorted(keys, key=rank) for net in keys[key]]
+        for number, key in enumerate(sorted(keys, key=rank)):
+            for net in keys[key]:
+                self.y[net] = self.top - 0.5 - number * TRACK
+        return self.top - 0.5 - (len(keys) - 1) * TRACK - 0.5 if keys else self.top - 1.0
+
+    def halved(self, net, centre):
+        xs = self.pins[net]
+        return all(x < centre - 0.6 for x in xs) if side_of(net) == "A" else all(x > centre + 0.6 for x in xs)
 
 
 def draw_stub(drawing, x, y_pad, y_track):
@@ -473,7 +522,12 @@ def draw_stub(drawing, x, y_pad, y_track):
     drawing.square("Via2", x, y_track, VIA)
 
 
-def draw_rows(drawing, rows, x_start, y_top):
+def flip(item, x):
+    """An x inside an item, with the item mirrored where it belongs to side B."""
+    return item.width - x if getattr(item, "mirrored", False) else x
+
+
+def draw_rows(drawing, rows, x_start, y_top, centre):
     """Places every row under y_top and draws its stubs; returns the channels."""
     channels = []
     y = y_top
@@ -484,17 +538,17 @@ def draw_rows(drawing, rows, x_start, y_top):
         for item in row.items:
             base = x_start + item.x
             for net, px, py, up in item.pins:
-                pins.append((net, base + px, py, up))
+                pins.append((net, base + flip(item, px), py, up))
             for tx, ty, up in getattr(item, "ties", []):
-                pins.append((item.well, base + tx + 0.5, ty + 0.5, up))
+                pins.append((item.well, base + flip(item, tx + 0.5), ty + 0.5, up))
         for net, px, py, up in pins:
             (above if up else below).add(net, px)
-        bottom_of_gate = above.arrange()
+        bottom_of_gate = above.arrange(centre)
         high = max(item.high for item in row.items)
         low = min(item.low for item in row.items)
         baseline = bottom_of_gate - 0.8 - high
         below.top = baseline + low - 0.8
-        y = below.arrange() - 1.0
+        y = below.arrange(centre) - 1.0
         row.baseline = baseline
         channels += [above, below]
 
@@ -508,11 +562,16 @@ def draw_rows(drawing, rows, x_start, y_top):
         # Devices, ties, wells and thick oxide
         for item in row.items:
             base = x_start + item.x
-            drawing.place(item.cell, base, baseline + getattr(item, "offset", 0.0))
+            offset = baseline + getattr(item, "offset", 0.0)
+            if getattr(item, "mirrored", False):
+                drawing.top.insert(db.DCellInstArray(item.cell.cell_index(),
+                                                     db.DTrans(db.DTrans.M90, grid(base + item.width), grid(offset))))
+            else:
+                drawing.place(item.cell, base, offset)
             for layer, x0, y0, x1, y1 in item.extras:
-                drawing.box(layer, base + x0, baseline + y0, base + x1, baseline + y1)
+                drawing.box(layer, base + flip(item, x0), baseline + y0, base + flip(item, x1), baseline + y1)
             for tx, ty, up in getattr(item, "ties", []):
-                drawing.place(ntap_cell(drawing), base + tx, baseline + ty)
+                drawing.place(ntap_cell(drawing), base + flip(item, tx + 0.5) - 0.5, baseline + ty)
         wells = {}
         for item in row.items:
             if item.block_kind != "pmos":
@@ -538,53 +597,71 @@ def ntap_cell(drawing):
     return drawing.pcell("ntap1", w="1u", l="1u")
 
 
-def draw_routes(drawing, channels, terminals):
-    """One Metal3 track a net in each channel, joined by Metal4 risers."""
+def draw_routes(drawing, channels, terminals, centre):
+    """Metal4 risers join a net's tracks; side B's risers mirror side A's, shared nets get one on each side."""
     spans = {}
     for channel in channels:
         for net in channel.order:
             spans.setdefault(net, []).append(channel)
-    fixed = {net: terminals[net] for net in terminals if net in spans}
     placed = []  # (x, y0, y1, net)
+
+    def reach(net):
+        ys = [c.y[net] for c in spans[net]]
+        return min(ys), max(ys)
 
     def free(x, y0, y1, net):
         for px, py0, py1, pnet in placed:
             if py1 < y0 - 1.0 or py0 > y1 + 1.0:
                 continue
-            distance = abs(px - x)
             apart = 3.0 if ({net, pnet} & SENSITIVE and (FEEDBACK.match(net) or FEEDBACK.match(pnet))) else TRACK
-            if distance < apart - 1e-6:
+            if abs(px - x) < apart - 1e-6:
                 return False
         return True
 
     risers = {}
-    for net, (x, y) in fixed.items():
-        ys = [c.y[net] for c in spans[net]]
-        risers[net] = x
-        placed.append((x, min(ys), y, net))
-    order = sorted((n for n in spans if n not in fixed and len(spans[n]) > 1),
-                   key=lambda n: -(max(c.y[n] for c in spans[n]) - min(c.y[n] for c in spans[n])))
-    for net in order:
-        xs = [x for c in spans[net] for x in c.pins[net]]
-        ys = [c.y[net] for c in spans[net]]
-        want = round(sum(xs) / len(xs) / TRACK) * TRACK
-        for step in range(2000):
+    for net, points in terminals.items():
+        if net not in spans:
+            continue
+        y0, y1 = reach(net)
+        risers[net] = [x for x, _ in points]
+        for x, y in points:
+            placed.append((x, y0, max(y1, y), net))
+    wanted = [n for n in spans if n not in risers and len(spans[n]) > 1 and side_of(n) != "B"]
+    wanted.sort(key=lambda n: -(reach(n)[1] - reach(n)[0] + (reach(mirror(n))[1] - reach(mirror(n))[0]
+                                                              if mirror(n) in spans else 0)))
+    for net in wanted:
+        other = mirror(net)
+        nets = [net] + ([other] if other in spans and len(spans[other]) > 1 else [])
+        y0 = min(reach(n)[0] for n in nets)
+        y1 = max(reach(n)[1] for n in nets)
+        xs = [x for n in nets for c in spans[n] for x in c.pins[n]]
+        xs = [x if x < centre else 2 * centre - x for x in xs]
+        want = round(min(sum(xs) / len(xs), centre - 1.2) / TRACK) * TRACK
+        for step in range(4000):
             x = want + (step + 1) // 2 * TRACK * (1 if step % 2 else -1)
-            if free(x, min(ys), max(ys), net):
+            if x > centre - 0.6:
+                continue
+            if free(x, y0, y1, net) and free(2 * centre - x, y0, y1, net):
                 break
-        risers[net] = x
-        placed.append((x, min(ys), max(ys), net))
+        if other is None:
+            risers[net] = [x, 2 * centre - x]
+            placed += [(x, y0, y1, net), (2 * centre - x, y0, y1, net)]
+        else:
+            risers[net] = [x]
+            placed.append((x, y0, y1, net))
+            if other in nets:
+                risers[other] = [2 * centre - x]
+                placed.append((2 * centre - x, y0, y1, other))
 
     for x, y0, y1, net in placed:
         drawing.box("Metal4", x - WIRE / 2, y0 - 0.16, x + WIRE / 2, y1 + 0.16)
     for channel in channels:
-        shield = [x for n in channel.order if n in SENSITIVE
-                  for x in channel.pins[n] + ([risers[n]] if n in risers else [])]
+        shield = [x for n in channel.order if n in SENSITIVE for x in channel.pins[n] + risers.get(n, [])]
         for net in channel.order:
             xs = list(channel.pins[net])
-            if net in risers:
-                xs.append(risers[net])
-                drawing.square("Via3", risers[net], channel.y[net], VIA)
+            for x in risers.get(net, []):
+                xs.append(x)
+                drawing.square("Via3", x, channel.y[net], VIA)
             if net == "vss" and shield:
                 xs += shield
             if not xs:
@@ -602,17 +679,11 @@ def main(out):
     drawing = Drawing()
     devices = flatten(read_schematic(), "preamp_core")
     by_name = {d[0]: d for d in devices}
-    mos = [d for d in devices if d[1].startswith("sg13_hv")]
     used = set()
 
-    def take(pattern):
-        found = [d for d in mos + [d for d in devices if d[1] == "rppd"]
-                 if re.fullmatch(pattern, d[0]) and d[0] not in used]
-        used.update(d[0] for d in found)
-        return found
-
     def blocks_of(kind, pattern, well=None, pair=False):
-        found = take(pattern)
+        found = [d for d in devices if d[1] != "cap_cmim" and re.fullmatch(pattern, d[0]) and d[0] not in used]
+        used.update(d[0] for d in found)
         if not found:
             return []
         items = block_items(drawing, kind, found, well, pair)
@@ -620,57 +691,76 @@ def main(out):
             item.block = items
         return [items]
 
-    blocks = []
-    for side, s in (("A", "a"), ("B", "b")):
-        blocks += blocks_of("nmos", rf"XSi{s}[123]")
-        blocks += blocks_of("rppd", rf"XRl{s}")
-        blocks += blocks_of("nmos", rf"XS[oc]{s}[123]n(#\d)?")
-        blocks += blocks_of("pmos", rf"XS[oc]{s}[123]p(#\d)?", "avdd")
-        if side == "A":
-            blocks += blocks_of("nmos", r"XGn\d+")
-            blocks += blocks_of("pmos", r"XGp\d+", "avdd")
-    switch_blocks = blocks
+    # Switches and init switches of each side, gain decode in the middle
+    switches = {}
+    for side in "ab":
+        blocks = switches[side] = []
+        blocks += blocks_of("nmos", rf"XSi{side}[123]")
+        blocks += blocks_of("rppd", rf"XRl{side}")
+        blocks += blocks_of("nmos", rf"XS[oc]{side}[123]n(#\d)?")
+        blocks += blocks_of("pmos", rf"XS[oc]{side}[123]p(#\d)?", "avdd")
+    decode = blocks_of("nmos", r"XGn\d+") + blocks_of("pmos", r"XGp\d+", "avdd")
 
     # Input pair: halves of each device, crossed
-    pair = {}
+    halves = {}
     for name in ("XM1", "XM2"):
         _, model, nets, values = by_name[name]
         used.add(name)
         half = dict(values, w=f"{parse_value(values['w']) / 2:g}u")
-        pair[name] = [(f"{name}.{k}", model, nets, half) for k in "ab"]
-    quad_top = block_items(drawing, "pmos", [pair["XM1"][0], pair["XM2"][0]], "tail", pair=True)
-    quad_bottom = block_items(drawing, "pmos", [pair["XM2"][1], pair["XM1"][1]], "tail", pair=True)
-    for block in (quad_top, quad_bottom):
-        for item in block:
-            item.block = block
+        for k in "ab":
+            items = block_items(drawing, "pmos", [(f"{name}.{k}", model, nets, half)], "tail", pair=True)
+            items[0].block = items
+            halves[name, k] = items
 
-    leg_blocks = []
-    for leg in ("Xlega1", "Xlega2", "Xlega3", "Xlegb1", "Xlegb2", "Xlegb3"):
-        p = re.escape(leg + "/")
-        leg_blocks += blocks_of("pmos", p + r"XA[12](#\d)?", f"{leg}/m1")
-        leg_blocks += blocks_of("pmos", p + r"XB[12](#\d)?", f"{leg}/m2")
-        leg_blocks += blocks_of("pmos", p + r"X[FD]1", f"{leg}/x1")
-        leg_blocks += blocks_of("pmos", p + r"X[FD]2", f"{leg}/x2")
-        leg_blocks += blocks_of("pmos", p + r"X[SO][12]", "avdd")
-        leg_blocks += blocks_of("nmos", p + r"X[KRY]\d")
+    # Legs, in the same order on both sides
+    legs = {"a": [], "b": []}
+    for side in "ab":
+        for unit in "123":
+            p = re.escape(f"Xleg{side}{unit}/")
+            leg = f"Xleg{side}{unit}"
+            for section, well in (("A", "m1"), ("B", "m2")):
+                for end in "12":
+                    legs[side] += blocks_of("pmos", p + rf"X{section}{end}(#\d)?", f"{leg}/{well}")
+            legs[side] += blocks_of("pmos", p + r"X[FD]1", f"{leg}/x1")
+            legs[side] += blocks_of("pmos", p + r"X[FD]2", f"{leg}/x2")
+            legs[side] += blocks_of("pmos", p + r"X[SO][12]", "avdd")
+            legs[side] += blocks_of("nmos", p + r"X[KRY]\d")
     left = [d[0] for d in devices if d[1] != "cap_cmim" and d[0] not in used]
     if left:
         raise RuntimeError(f"not placed: {left}")
 
     width, height, terminals, roles = draw_array(drawing)
     x_start, row_width = -13.0, width + 26.0
-    rows = build_rows(drawing, switch_blocks, row_width)
-    rows += build_rows(drawing, [quad_top], row_width) + build_rows(drawing, [quad_bottom], row_width)
-    rows += build_rows(drawing, leg_blocks, row_width)
+    centre = width / 2
+    half = (row_width - 3.0) / 2
+
+    # Switch row
+    middle = build_rows(drawing, decode, row_width)
+    if len(middle) != 1:
+        raise RuntimeError("the gain decode takes more than one row")
+    for item in middle[0].items:
+        item.x += (row_width - middle[0].width) / 2
+    sides = mirrored(build_rows(drawing, switches["a"], half), build_rows(drawing, switches["b"], half), row_width)
+    if len(sides) != 1 or sides[0].width + 2.0 > (row_width - middle[0].width) / 2:
+        raise RuntimeError("the switches and the gain decode do not fit one row")
+    rows = sides
+    rows[0].items += middle[0].items
+
+    # Quad rows: XM1 and XM2 crossed, side B's half mirrored
+    for first, second in ((("XM1", "a"), ("XM2", "a")), (("XM2", "b"), ("XM1", "b"))):
+        row = Row("quad")
+        a, b = halves[first][0], halves[second][0]
+        a.x = row_width / 2 - 0.35 - a.width
+        b.x = row_width / 2 + 0.35
+        b.mirrored = True
+        row.items = [a, b]
+        rows.append(row)
+
+    rows += mirrored(build_rows(drawing, legs["a"], half), build_rows(drawing, legs["b"], half), row_width)
     for number, row in enumerate(rows):
         row.name = f"row{number}"
-    for row in rows[:len(rows)]:
-        if row.items[0] is quad_top[0] or row.items[0] is quad_bottom[0]:
-            shift = (width - row.width) / 2 - x_start
-            for item in row.items:
-                item.x += shift
-    channels, bottom = draw_rows(drawing, rows, x_start, -10.0)
-    draw_routes(drawing, channels, terminals)
+    channels, bottom = draw_rows(drawing, rows, x_start, -10.0, centre)
+    draw_routes(drawing, channels, terminals, centre)
 
     # PORT LABELS
     for net in PORTS:
