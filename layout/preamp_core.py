@@ -723,8 +723,8 @@ def main(out):
                     legs[side] += blocks_of("pmos", p + rf"X{section}{end}(#\d)?", f"{leg}/{well}")
             legs[side] += blocks_of("pmos", p + r"X[FD]1", f"{leg}/x1")
             legs[side] += blocks_of("pmos", p + r"X[FD]2", f"{leg}/x2")
-            legs[side] += blocks_of("pmos", p + r"X[SO][12]", "avdd")
-            legs[side] += blocks_of("nmos", p + r"X[KRY]\d")
+            legs[side] += blocks_of("pmos", p + r"X[SOY]\d", "avdd")
+            legs[side] += blocks_of("nmos", p + r"X[KR]\d")
     left = [d[0] for d in devices if d[1] != "cap_cmim" and d[0] not in used]
     if left:
         raise RuntimeError(f"not placed: {left}")
