@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM := build/cosim/lockin_counter_cosim.vvp
 RTL := rtl/lockin_counter.sv rtl/lockin_counter_cosim.sv
 
-.PHONY: all build layout sim test signoff crossings clean
+.PHONY: all build layout layout-png sim test signoff crossings clean
 
 all: build
 
@@ -18,6 +18,9 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/preamp_core.py build/layout/preamp_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/preamp_core.gds doc/preamp_core_layout.png
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)

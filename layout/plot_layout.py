@@ -11,7 +11,7 @@ LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech
 SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
 
 
-def main(gds, png, width=900):
+def main(gds, png, height=900):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
@@ -24,9 +24,9 @@ def main(gds, png, width=900):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width())
+    box = view.cellview(0).cell.dbbox().enlarged(4.0, 4.0)
+    view.zoom_box(box)
+    width = int(height * box.width() / box.height())
     view.save_image(png, width, height)
 
 
