@@ -37,7 +37,7 @@ WIRE = 0.32              # Metal2 to Metal4 stubs, tracks and risers
 TRACK = 0.6              # track and riser pitch
 PAD = 0.30               # Metal1 landing for Via1
 VIA = 0.19
-SENSITIVE = {"sa", "sb"}
+SENSITIVE = {"sa", "sb", "la", "lb"}   # summing nodes and the legs' ends beside them
 FEEDBACK = re.compile(r"^(pa\d|pb\d|outn|outp)$")
 
 
@@ -447,6 +447,11 @@ def draw_array(drawing):
         drawing.square("Via3", x, -7.0, VIA)
         drawing.box("Metal4", x - 0.3, -7.3, x + 0.3, -3.0)
         terminals.setdefault("vss", []).append((x, -3.3))
+
+        # A second vss riser from the jog screens the feedback risers from the summing node's
+        drawing.square("Via3", inner, -7.0, VIA)
+        drawing.box("Metal4", inner - 0.3, -7.3, inner + 0.3, -6.7)
+        terminals["vss"].append((inner, -7.0))
     return width, height, terminals, roles
 
 
@@ -491,17 +496,25 @@ class Channel:
             if other in self.pins and self.halved(net, centre) and self.halved(other, centre):
                 key = net if side_of(net) == "A" else other
             keys.setdefault(key, []).append(net)
-        if any(n in SENSITIVE for n in self.pins) and "vss" not in keys:
-            self.pins["vss"] = []
-            keys["vss"] = ["vss"]
+        # Shields: vss after the summing nodes, avdd before the feedback plates
+        sensitive = any(n in SENSITIVE for n in self.pins)
+        feedback = any(FEEDBACK.match(n) for n in self.pins)
+        for net, wanted in (("vss", sensitive), ("avdd", feedback and len(keys) > 1)):
+            if wanted and net not in keys:
+                self.pins[net] = []
+                keys[net] = [net]
 
         def rank(key):
             nets = keys[key]
             if any(n in SENSITIVE for n in nets):
                 return (0, key)
-            if key == "vss" and any(n in SENSITIVE for n in self.pins):
+            if key == "vss" and sensitive:
                 return (1, key)
-            return (3 if any(FEEDBACK.match(n) for n in nets) else 2, key)
+            if any(FEEDBACK.match(n) for n in nets):
+                return (4, key)
+            if key == "avdd" and feedback:
+                return (3, key)
+            return (2, key)
 
         self.order = [net for key in sorted(keys, key=rank) for net in keys[key]]
         for number, key in enumerate(sorted(keys, key=rank)):
@@ -664,6 +677,8 @@ def draw_routes(drawing, channels, terminals, centre):
                 drawing.square("Via3", x, channel.y[net], VIA)
             if net == "vss" and shield:
                 xs += shield
+            if net == "avdd" and not xs:
+                xs += [x for n in channel.order if FEEDBACK.match(n) for x in channel.pins[n] + risers.get(n, [])]
             if not xs:
                 continue
             x0, x1 = min(xs) - 0.3, max(xs) + 0.3
