@@ -1,5 +1,3 @@
-"""Plots a drawn GDS with the kit's layer colours: python layout/plot_layout.py IN.gds OUT.png"""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Draws the preamp core from spice/preamp_core.spice: python layout/preamp_core.py OUT.gds"""
-
 import os
 import re
 import sys
@@ -212,14 +210,10 @@ def rppd_item(drawing, name, nets, values):
 
 # ROWS
 
-GAPS = {("pmos", "pmos"): 0.8, ("nmos", "nmos"): 0.8}
-
-
 class Row:
     def __init__(self, name):
         self.name = name
         self.items = []
-        self.wells = []      # (net, x0, x1, low, high) relative to the baseline
         self.width = 0.0
 
 
@@ -452,7 +446,7 @@ def draw_array(drawing):
         drawing.square("Via3", inner, -7.0, VIA)
         drawing.box("Metal4", inner - 0.3, -7.3, inner + 0.3, -6.7)
         terminals["vss"].append((inner, -7.0))
-    return width, height, terminals, roles
+    return width, height, terminals
 
 
 # ROUTING
@@ -744,7 +738,7 @@ def main(out):
     if left:
         raise RuntimeError(f"not placed: {left}")
 
-    width, height, terminals, roles = draw_array(drawing)
+    width, height, terminals = draw_array(drawing)
     x_start, row_width = -13.0, width + 26.0
     centre = width / 2
     half = (row_width - 3.0) / 2
@@ -774,7 +768,7 @@ def main(out):
     rows += mirrored(build_rows(drawing, legs["a"], half), build_rows(drawing, legs["b"], half), row_width)
     for number, row in enumerate(rows):
         row.name = f"row{number}"
-    channels, bottom = draw_rows(drawing, rows, x_start, -10.0, centre)
+    channels, _ = draw_rows(drawing, rows, x_start, -10.0, centre)
     draw_routes(drawing, channels, terminals, centre)
 
     # PORT LABELS
