@@ -174,7 +174,7 @@ def mos_item(drawing, name, model, nets, values):
     item.extras.append(("Metal1", poly[0].left, finger + 0.25, poly[-1].right, finger + 0.51))
     middle = poly[len(poly) // 2].center().x
     for finger_poly in poly:
-        centre = finger_poly.center().x if finger_poly is not poly[len(poly) // 2] else middle
+        centre = finger_poly.center().x
         count = max(1, min(4, int((finger_poly.width() - 0.14) / 0.36)))
         for k in range(count):
             cx = centre + (k - (count - 1) / 2) * 0.36
@@ -241,6 +241,7 @@ def block_items(drawing, kind, devices, well=None, pair=False):
                     mos.ties.append((cx - 0.5, mos.finger + 0.95, True))
             mos.low, mos.high = -1.75, mos.finger + 1.95
         elif kind == "pmos" and mos.l >= 4:
+            # Long devices reach 20 um from a tie at one end, so theirs sits under the middle
             mos.ties = [(mos.width / 2 - 0.5, -1.75, False)]
             mos.low = -1.75
         elif kind == "pmos" and (since_tie == 3 or last or long_next(devices, number)):
