@@ -692,7 +692,7 @@ def main(out):
     used = set()
 
     def blocks_of(kind, pattern, well=None, pair=False):
-        found = [d for d in devices if d[1] != "cap_cmim" and re.fullmatch(pattern, d[0]) and d[0] not in used]
+        found = [d for d in devices if d[1].endswith(kind) and re.fullmatch(pattern, d[0]) and d[0] not in used]
         used.update(d[0] for d in found)
         if not found:
             return []
@@ -734,7 +734,7 @@ def main(out):
             legs[side] += blocks_of("pmos", p + r"X[FD]1", f"{leg}/x1")
             legs[side] += blocks_of("pmos", p + r"X[FD]2", f"{leg}/x2")
             legs[side] += blocks_of("pmos", p + r"X[SOY]\d", "avdd")
-            legs[side] += blocks_of("nmos", p + r"X[KR]\d")
+            legs[side] += blocks_of("nmos", p + r"X[KRY]\d")
     left = [d[0] for d in devices if d[1] != "cap_cmim" and d[0] not in used]
     if left:
         raise RuntimeError(f"not placed: {left}")
