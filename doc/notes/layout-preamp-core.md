@@ -46,8 +46,26 @@ Every row has a channel above it for the gates and the upper rppd ends and a cha
 |---|---|---|
 | drc | `signoff run signoff/preamp_core.toml --only drc,lvs,pex` | no violation (kit's main and maximal decks) |
 | lvs | same run | 196 devices and 15 ports match |
-| pex | same run | preamp_core.wiring_fF = 5547 |
+| pex | same run | preamp_core.wiring_fF = 5486 |
 | area | same run | preamp_core.area_um2 = 115,350 |
 | fault summing_node_via | `signoff run signoff/preamp_core.toml --only faults` | caught by lvs (sa split between the array and the devices) |
 
 The fault is tests/faults/preamp_core_summing_via.patch. It leaves out the TopVia1 of side A's summing-node stack, and its build remakes the GDS.
+
+## preamp_ac on the extracted core
+
+The configuration signoff/preamp_core.toml runs the locked gain_error row on the extracted core with the same deck and post as signoff/forlock.toml. It includes spice/bias.spice and spice/pseudo_bias.spice through [spice] include, because the fixture instantiates those blocks and they are no cells of this configuration.
+
+The AC bench now in bench/preamp_ac.sp reads two devices' mismatch draws by their schematic names (xpre.xcore.xm1, xpre.xcore.xlega1.xk1). The extracted netlist renumbers its devices, so ngspice reports "no such device" on those lines and the run does not count. The AC and sweep files of that run are still written. Read with the bench's own gain_error_db and highpass_corner_hz, the run at tt (`signoff sim signoff/preamp_core.toml preamp_ac --corner tt --samples 0`, current schematic, extracted) gives 0.084 dB and 0.743 Hz at 40 dB and 0.066 dB and 0.744 Hz at 34 dB. Its 26 dB setting had not finished after 22 minutes of CPU.
+
+The figures below come from the tone part of the earlier transient bench, copied under build/layout/diag with its own post (one corner a run, `--samples 0`).
+
+| Layout and schematic | Corner | 40 dB | 34 dB | 26 dB |
+|---|---|---|---|---|
+| mirrored, transmission-gate resets, before the shields | tt | 0.203 | 0.175 | 0.105 |
+| with the shields, transmission-gate resets | tt | 0.093 | 0.083 | 0.051 |
+| with the shields, transmission-gate resets | slow | 0.088 | 0.082 | not finished |
+| with the shields, transmission-gate resets | fast | 0.121 | 0.097 | not finished |
+| with the shields, NMOS resets with dummies (current) | tt | 0.130 | 0.091 | 0.037 |
+
+Values are gain errors in dB at 40 Hz, extracted. The 26 dB tone runs at slow and fast were stopped unfinished when the schematic changed. On the schematic the same deck gave 0.001 and 0.033 dB at 40 and 34 dB (transmission-gate resets, tt), and before the merge of the transmission-gate resets 0.019, 0.051 and 0.040 dB with CA as 100 units (`signoff sim signoff/forlock.toml preamp_ac --corner tt --samples 0`, 80 s of CPU).
