@@ -56,7 +56,7 @@ The fault is tests/faults/preamp_core_summing_via.patch. It leaves out the TopVi
 
 The configuration signoff/preamp_core.toml runs the locked gain_error row on the extracted core with the same deck and post as signoff/forlock.toml. It includes spice/bias.spice and spice/pseudo_bias.spice through [spice] include, because the fixture instantiates those blocks and they are no cells of this configuration.
 
-The AC bench now in bench/preamp_ac.sp reads two devices' mismatch draws by their schematic names (xpre.xcore.xm1, xpre.xcore.xlega1.xk1). The extracted netlist renumbers its devices, so ngspice reports "no such device" on those lines and the run does not count. The AC and sweep files of that run are still written. Read with the bench's own gain_error_db and highpass_corner_hz, the run at tt (`signoff sim signoff/preamp_core.toml preamp_ac --corner tt --samples 0`, current schematic, extracted) gives 0.084 dB and 0.743 Hz at 40 dB and 0.066 dB and 0.744 Hz at 34 dB. Its 26 dB setting had not finished after 22 minutes of CPU.
+The AC bench now in bench/preamp_ac.sp reads two devices' mismatch draws by their schematic names (xpre.xcore.xm1, xpre.xcore.xlega1.xk1). The extracted netlist renumbers its devices, so ngspice reports "no such device" on those lines and the run does not count. The AC and sweep files of that run are still written. Read with the bench's own gain_error_db and highpass_corner_hz, the run at tt (`signoff sim signoff/preamp_core.toml preamp_ac --corner tt --samples 0`, current schematic, extracted) gives 0.084 dB and 0.743 Hz at 40 dB and 0.066 dB and 0.744 Hz at 34 dB. The run reached the 30-minute limit in its 26 dB setting, so signoff reports the row as not measured.
 
 The figures below come from the tone part of the earlier transient bench, copied under build/layout/diag with its own post (one corner a run, `--samples 0`).
 
