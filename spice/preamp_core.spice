@@ -64,7 +64,7 @@ XGn1 park2 gain1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGn2 park2 gain0 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGp1 nor_mid gain1 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGp2 park2 gain0 nor_mid avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XGh1 nor_mid gain1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; holds the stack node
+XGn18 nor_mid gain1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1       ; holds the stack node
 XGn3 en2 park2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGp3 en2 park2 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGn4 park3 gain1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
@@ -83,24 +83,24 @@ XGn6 init2 initb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1         ; init AND en2
 XGn7 init2 park2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGp6 init2_mid initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGp7 init2 park2 init2_mid avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XGh2 init2_mid initb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XGn19 init2_mid initb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGn8 init3 initb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1         ; init AND gain1
 XGn9 init3 park3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGp8 init3_mid initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGp9 init3 park3 init3_mid avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XGh3 init3_mid initb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+XGn20 init3_mid initb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * LEG RESET GATING
 XGn10 reset2_mid initb vss vss sg13_hv_nmos w=1u l=0.5u ng=1     ; init OR park2
 XGn11 reset2 en2 reset2_mid vss sg13_hv_nmos w=1u l=0.5u ng=1
 XGp10 reset2 initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGp11 reset2 en2 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XGh4 reset2_mid initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGp18 reset2_mid initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGn12 reset3_mid initb vss vss sg13_hv_nmos w=1u l=0.5u ng=1     ; init OR park3
 XGn13 reset3 gain1 reset3_mid vss sg13_hv_nmos w=1u l=0.5u ng=1
 XGp12 reset3 initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGp13 reset3 gain1 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
-XGh5 reset3_mid initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
+XGp19 reset3_mid initb avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGn15 reset2b reset2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 XGp15 reset2b reset2 avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XGn16 reset3b reset3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
