@@ -12,20 +12,21 @@ set num_threads=1
 * MISMATCH DRAW
 * The analyses run on a copy sourced again, which must keep the draw of the
 * circuit as loaded. Two devices are compared below.
-let run_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
-let run_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
+let run_pair = @n.xpre.xp7a.nsg13_hv_pmos[delvto]
+let run_sink = @n.xpre.xn3a.nsg13_hv_nmos[delvto]
 
 * START FROM POWER-UP
 * The power-up stops before init falls at 2 ms, and the operating point is
 * found with init low from there, as in preamp_ac
+option abstol=1e-14
 tran 2u 1.9m 0 10u uic
 wrnodev common_mode_nodes.txt
 shell python3 $ROOT/bench/preamp_loop.py start_free run.sp common_mode_nodes.txt common_mode_start.sp
 source common_mode_start.sp
 op
 let outcm = (v(outp) + v(outn)) / 2
-let start_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
-let start_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
+let start_pair = @n.xpre.xp7a.nsg13_hv_pmos[delvto]
+let start_sink = @n.xpre.xn3a.nsg13_hv_nmos[delvto]
 let drift = abs(start_pair - const.run_pair) + abs(start_sink - const.run_sink)
 
 * both sensors

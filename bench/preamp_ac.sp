@@ -13,9 +13,10 @@ set wr_vecnames
 
 * MISMATCH DRAW
 * Every analysis runs on a copy sourced again, so two devices' draws of the
-* circuit as loaded are kept here for the post to compare
-let run_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
-let run_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
+* circuit as loaded are kept here for the post to compare. Both sit outside
+* the core, whose devices the extracted netlist renumbers.
+let run_pair = @n.xpre.xp7a.nsg13_hv_pmos[delvto]
+let run_sink = @n.xpre.xn3a.nsg13_hv_nmos[delvto]
 shell python3 $ROOT/bench/preamp_loop.py circuit run.sp preamp_ac_circuit.sp
 
 foreach ratio 100 50 20
@@ -38,6 +39,11 @@ foreach ratio 100 50 20
   alterparam gsel1=$g1
   alterparam gsel0=$g0
   reset
+  * The power-up runs at a current tolerance of 1e-14 A and only gives the
+  * start. At 1e-15 A the 34 and 26 dB power-ups ran past 30 minutes once CA
+  * became 100 kit units, each with its own 55 mOhm series resistor on the
+  * summing node. The circuit sourced again for the op keeps 1e-15 A.
+  option abstol=1e-14
   tran 2u 1.9m 0 10u uic
   wrnodev preamp_ac_{$ratio}_nodes.txt
   shell python3 $ROOT/bench/preamp_loop.py start_free preamp_ac_circuit.sp preamp_ac_{$ratio}_nodes.txt preamp_ac_{$ratio}_start.sp
@@ -50,8 +56,8 @@ foreach ratio 100 50 20
   op
   let outcm = (v(outp) + v(outn)) / 2
   wrdata preamp_ac_{$ratio}_op.txt outcm
-  let start_pair = @n.xpre.xcore.xm1.nsg13_hv_pmos[delvto]
-  let start_sink = @n.xpre.xcore.xlega1.xk1.nsg13_hv_nmos[delvto]
+  let start_pair = @n.xpre.xp7a.nsg13_hv_pmos[delvto]
+  let start_sink = @n.xpre.xn3a.nsg13_hv_nmos[delvto]
   print const.run_pair start_pair const.run_sink start_sink > preamp_ac_{$ratio}_draw.txt
 
   * GAIN AND CORNER

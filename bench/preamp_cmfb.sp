@@ -23,6 +23,7 @@ shell python3 $ROOT/bench/preamp_loop.py split common run.sp preamp_cmfb_split.s
 * The power-up stops before init falls at 2 ms, and the operating point is
 * found with init low from there, as in preamp_ac. It runs on the circuit
 * without the probe, whose branch made the step collapse in preamp_loop.
+option abstol=1e-14
 tran 2u 1.9m 0 10u uic
 wrnodev preamp_cmfb_nodes.txt
 shell python3 $ROOT/bench/preamp_loop.py start_free_split preamp_cmfb_split.sp preamp_cmfb_nodes.txt preamp_cmfb_start.sp

@@ -51,8 +51,10 @@ foreach init 0 1
     alterparam isel=$init
     reset
     if $init = 0
+      option abstol=1e-14
       tran 2u 2.5m 0 10u uic
     else
+      option abstol=1e-14
       tran 2u 400u 0 5u uic
     end
     wrnodev preamp_loop_{$setting}_{$init}_nodes.txt

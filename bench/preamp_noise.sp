@@ -15,6 +15,7 @@ set wr_vecnames
 * START FROM POWER-UP
 * The power-up stops before init falls at 2 ms, and the operating point is
 * found with init low from there, as in preamp_ac
+option abstol=1e-14
 tran 2u 1.9m 0 10u uic
 wrnodev preamp_noise_nodes.txt
 shell python3 $ROOT/bench/preamp_loop.py start_free run.sp preamp_noise_nodes.txt preamp_noise_start.sp

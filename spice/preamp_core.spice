@@ -51,10 +51,12 @@ XM1 d1 sa tail tail sg13_hv_pmos w=400u l=10u ng=10
 XM2 d2 sb tail tail sg13_hv_pmos w=400u l=10u ng=10
 
 * INPUT CAPACITORS
-* 100 units of 0.2 pF, drawn in the common-centroid array with CB, top plate
-* on the summing node
-XCAa sa ina cap_cmim w=11.55u l=11.55u m=100
-XCAb sb inb cap_cmim w=11.55u l=11.55u m=100
+* 100 units of 0.2 pF in the common-centroid array with CB, top plate on the
+* summing node, and one plate here (LVS merges the drawn units). Each kit unit
+* has a 55 mOhm series resistor, so as 100 units they put 1.8 kS on the summing
+* node, whose current sum then rounds off at about 0.5 pA, above the legs' 90 fA.
+XCAa sa ina cap_cmim w=115.5u l=115.5u
+XCAb sb inb cap_cmim w=115.5u l=115.5u
 
 * GAIN DECODE
 * Unit 1 is always in, unit 2 joins for 34 dB, units 3 to 5 for 26 dB. Each
