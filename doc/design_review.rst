@@ -236,3 +236,49 @@ The changes that the revised blocks brought to the plan (the leg-bias loop, the 
      - Find the node whose iterate turns into nan and mend it; show a chop toggle at slow.
      - the channel runs, which toggle chop five times
      - open: the nan's node is not found; chop leaves the counter through an sg13g2_buf_2 cell, not a straight ramp
+
+Review of the corner and layout round
+-------------------------------------
+
+The changes of the corner and layout round (the CMFB with a degenerated pair, the holders on the gain decode's series stacks, NMOS leg resets, the phase generator without its plate delay, and CA drawn as units) were read by one reviewer who had only the specification and a description of the changes. C1 came from the CI run that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Phase ordering. Without the plate delay, p1d follows p1 and p2 follows p1d by gate delays alone, 0.3 to 0.5 ns, so skew between the phase wires could undo bottom-plate sampling.
+     - major
+     - The order comes from a causal chain of gates and holds at every corner on the schematic. The modulator's layout must keep the p1 and p1d wires equal in length.
+     - row modulator_linearity at every corner
+     - partly: met on the schematic at tt, slow and fast (0.0031, 0.0162 and 0.0041%, modulator, signoff sim); no run shows the margin against wire skew, and the modulator is not drawn
+   * - F2
+     - Inner-node leakage at 70 C. The junctions on a leg's inner nodes pull them away from the summing node at the fast corner, by tens of mV when the window opens.
+     - major
+     - The resets hold every inner node on its plate while init is high, and the project rows leg_leakage and leg_midpoint_settled print the DC current and the offset at every corner.
+     - rows leg_leakage and leg_midpoint_settled
+     - partly: leg_leakage is met (at most 19.1 fA at tt), leg_midpoint_settled is missed (23.9 mV at tt, 50.1 mV at fast in an earlier run, signoff/pending)
+   * - F3
+     - CMFB correction range at 3.0 V, slow. The degenerated CMFB pair has less range, and the output common mode might not reach mid-supply.
+     - minor
+     - The degeneration is sized for the range at 3.0 V.
+     - rows cmfb_stability and thd_swing at slow
+     - partly: cmfb_stability (78.5 degrees) and thd_swing (310.8 mVpp) are met at slow on the schematic; the range itself is not printed
+   * - F4
+     - Holders on the gain decode's series stacks have no logic function.
+     - minor
+     - Kept, because they give each stack node a DC path in every gain and init setting, so no node floats in an operating point. They cost five small MOS.
+     - preamp_loop and preamp_noise operating points
+     - kept; they did not bring back the init-high operating point at 26 dB (signoff/pending, init_power_up)
+   * - C1
+     - CA as 100 kit units in the schematic. Each unit's 55 mOhm series resistor puts 1.8 kS on the summing node in all, the current sum there rounds off at about 0.5 pA, and the femtoamp benches timed out in CI or read the rounding (546 fA).
+     - blocker
+     - CA is one plate in the schematic, which LVS matches to the 100 drawn units, and the small-signal benches start their power-up at 1e-14 A.
+     - CI run times, rows leg_leakage and gain_error on the extracted core
+     - fixed on the schematic (leg_leakage 19.1 fA at tt); the femtoamp rows can't be judged on the extracted core (doc/notes/preamp-ca-units.md)
