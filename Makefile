@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM := build/cosim/lockin_counter_cosim.vvp
 RTL := rtl/lockin_counter.sv rtl/lockin_counter_cosim.sv
 
-.PHONY: all build layout layout-png sim test signoff crossings clean
+.PHONY: all build layout layout-png flow sim test signoff crossings clean
 
 all: build
 
@@ -21,6 +21,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/preamp_core.gds doc/preamp_core_layout.png
+
+# The counter through the kit's OpenROAD flow, into build/flow. FLOW_HOME and
+# PDK_ROOT must be set.
+flow:
+	$(PYTHON) flow/run.py
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)

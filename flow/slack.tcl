@@ -1,0 +1,8 @@
+# WORST SLACK BY CORNER
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  foreach {check min_max} {setup -max hold -min} {
+    puts $report [format "%s %s %.4f" $corner $check [worst_slack -corner $corner $min_max]]
+  }
+}
+close $report
