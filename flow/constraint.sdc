@@ -9,19 +9,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {up down ref rst_n}]
 set_load 0.01 [all_outputs]
 
-# COMPARATOR INPUTS
+# COMPARATOR INPUTS AND RESET
 # The window comparator evaluates while p2 is low, and p2 follows clk high in the
 # phase generator, so the comparators latch on the falling edge of clk. up and down
 # settle within about 200 ns of it. ref is changed on the same edge by the channel's
-# source, and is retimed by the synchroniser.
-set_input_delay -clock clk -clock_fall -max 200 [get_ports {up down ref}]
-set_input_delay -clock clk -clock_fall -min 0 [get_ports {up down ref}]
-
-# RESET
-# rst_n is released with no relation to clk. The reset test covers the release, so
-# its recovery and removal are not timed here.
-set_input_delay -clock clk 0 [get_ports rst_n]
-set_false_path -from [get_ports rst_n]
+# source and is retimed by the synchroniser. rst_n is released on a falling edge as
+# well, so it is timed like the decisions, which checks its recovery and removal.
+set_input_delay -clock clk -clock_fall -max 200 [get_ports {up down ref rst_n}]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports {up down ref rst_n}]
 
 # OUTPUTS
 set_output_delay -clock clk -max 100 [get_ports {count[*] valid chop}]

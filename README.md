@@ -46,8 +46,9 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | counter_flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, at least 0 ns, 0 | 249797.7, 0.1238, 0 | | |
 
-preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The rows model_agreement and the counter's flow rows have no figure yet. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
+preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The row model_agreement has no figure yet. The counter's flow rows come from its routed layout, timed at the flow's own slow and fast Liberty corners, and stand under tt, where the rows sit. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
 
 Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a corner, preamp_thd about 20 s, preamp_noise a few seconds, preamp_loop 4 to 5 minutes, modulator about 21 minutes, channel about 58 minutes (valid at 202.25 ms in the 205 ms run, at every corner).
 
@@ -58,6 +59,8 @@ The project needs `signoff`, the tested sign-off command installed on the machin
     make build                     # the co-simulation image of the counter, from source
     make sim BENCH=channel CORNER=tt  # the whole channel, counter co-simulated (about an hour)
     make test                      # the measurement and counter tests
+
+The counter is taken from RTL to a routed layout by the kit's OpenROAD-flow-scripts in $FLOW_HOME, with the design configuration, SDC and Tcl in flow/ and every result under build/flow. `make flow` runs it alone, and `signoff sim signoff/forlock.toml counter_flow --corner tt` runs it as the counter_flow bench. It prints three figures: the worst setup and hold slack of the routed layout over the slow and fast Liberty corners (setup_slack_ns, hold_slack_ns, extracted parasitics, 5% derate), and the router's DRC violations plus the nets that break the antenna rule (violations). The counter is clocked at 2 kHz, so setup holds by almost the whole 500 us period, and the hold slack and the routed violations are the figures that bind. A run takes about two minutes of CPU on two threads.
 
 `make sim BENCH=preamp_ac CORNER=slow` runs any other bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. The channel bench is the longest job of CI, at about an hour.
 
