@@ -15,13 +15,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
+# Hold is repaired to 100 ps, to leave room for timers that differ from the flow's own.
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
-# Tracks on the cells' own grid route in a third of the time of the platform's.
+# The platform's tracks miss the cells' grid, so these follow it (0.48 um in x, 0.42 um in y).
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
@@ -31,7 +32,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# The decap cells are left out of the fill, because they are not clean after routing.
+# The decap cells of the platform's list are kept out of the fill, as the ihp-sg13g2
+# section of signoff's closing notes advises.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS

@@ -46,7 +46,7 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | counter_flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, at least 0 ns, 0 | 249797.7, 0.1238, 0 | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | counter_flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, at least 0 ns, 0 | 249797.7, 0.1248, 0 | | |
 
 preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The row model_agreement has no figure yet. The counter's flow rows come from its routed layout, timed at the flow's own slow and fast Liberty corners, and stand under tt, where the rows sit. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
 
