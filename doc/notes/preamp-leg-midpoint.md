@@ -36,6 +36,7 @@ The leg_settling bench releases init at 0.4 ms with a 100 ns edge, as the channe
 | The same with init held to 0.8 ms | 2.1 mV | 16.7 mV | 22.2 mV |
 | leg_settling bench, transmission gates, worst of 40, 34 and 26 dB | 10.2 mV | 6.9 mV | 42.7 mV |
 | leg_settling bench, 4 uA ladder, NMOS resets with third-width dummies (the design) | 14.1 mV | 17.3 mV | 50.1 mV |
+| The same, rerun after CA went back to one plate (doc/notes/preamp-ca-units.md) | 23.9 mV | 25.4 mV | 52.9 mV |
 
 What the runs show:
 - The faster ladder removed the vcm cause: at slow the summing nodes now follow the outputs within 0.2 mV at 1 ms.
