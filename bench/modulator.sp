@@ -12,10 +12,12 @@ Vcmp avdd avdd_cmp 0
 * CLOCK, RESET AND CHOP
 * written out edge by edge, each 100 ns edge in four pieces, as in the channel bench
 .include $ROOT/bench/modulator_sources.inc
-XRclk clk_s clk 0 rppd w=1u l=7.7u b=0
-XRrst rst_s rst_n 0 rppd w=1u l=7.7u b=0
+* Source impedances are ideal 2 kOhm resistors. The kit's rppd model in their
+* place turned clk into nan during the supply ramp at ss with bcs passives.
+Rclk clk_s clk 2k
+Rrst rst_s rst_n 2k
 Vchop chop_s 0 0
-XRchop chop_s chop 0 rppd w=1u l=7.7u b=0
+Rchop chop_s chop 2k
 
 * INPUTS
 * steps of 0.8/3 of full scale, changed in mid-p2, 43 periods apart
