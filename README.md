@@ -54,18 +54,28 @@ Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a
 
 ## Set up and run
 
-The project needs `signoff`, the tested sign-off command installed on the machine, together with ngspice 45, Icarus Verilog and Python 3 with NumPy, and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+The project needs `signoff`, the tested sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Python 3 with NumPy, KLayout's Python module in $PYTHON_EXE (for the layout), OpenROAD-flow-scripts in $FLOW_HOME (for the counter's flow) and the IHP SG13G2 kit under PDK_ROOT. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
-    make build                     # the co-simulation image of the counter, from source
-    make sim BENCH=channel CORNER=tt  # the whole channel, counter co-simulated (about an hour)
-    make test                      # the measurement and counter tests
+    make build                        # the counter's co-simulation image and the preamp core's GDS
+    make test                         # the measurement, model and counter tests
+    make sim BENCH=preamp_ac CORNER=slow  # one bench at one corner
+    make signoff                      # signoff run signoff/forlock.toml
+    make flow                         # the counter through the kit's OpenROAD flow
+    make layout-png                   # doc/preamp_core_layout.png from the drawn core
+    make crossings                    # every block's short benches at the crossings of the ranges (outside CI)
+
+There are two configurations. signoff/forlock.toml holds every row of the channel on the schematic, and signoff/preamp_core.toml holds the drawn preamp core: DRC, LVS, extraction and the rows gain_error, highpass_corner and input_noise on its extracted netlist, with the layout fault summing_node_via. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on both configurations side by side, prints the wall time of each bench run and then signoff/pending. The channel bench is the longest job of CI.
 
 The counter is taken from RTL to a routed layout by the kit's OpenROAD-flow-scripts in $FLOW_HOME, with the design configuration, SDC and Tcl in flow/ and every result under build/flow. `make flow` runs it alone, and `signoff sim signoff/forlock.toml counter_flow --corner tt` runs it as the counter_flow bench. It prints three figures: the worst setup and hold slack of the routed layout over the slow and fast Liberty corners (setup_slack_ns, hold_slack_ns, extracted parasitics, 5% derate), and the router's DRC violations plus the nets that break the antenna rule (violations). The counter is clocked at 2 kHz, so setup holds by almost the whole 500 us period, and the hold slack and the routed violations are the figures that bind. A run takes about two minutes of CPU on two threads.
 
-`make sim BENCH=preamp_ac CORNER=slow` runs any other bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. The channel bench is the longest job of CI, at about an hour.
+## Layout
+
+The preamp core is drawn by layout/preamp_core.py, a klayout.db script that places the kit's PCells and draws straight wires: CA and CB of both sides in one common-centroid array of 0.2 pF units with a ring of dummies, the input pair as a common-centroid quad, and the legs, switches and gain decode in rows beside them. `make layout` writes build/layout/preamp_core.gds, which is never committed. The schematic holds each CA as one plate, which LVS matches to its 100 drawn units (doc/notes/preamp-ca-units.md).
+
+![preamp core layout](doc/preamp_core_layout.png)
 
 ## Notes
 
-- The design's failures and their fixes are kept in doc/notes/, and the reviews in doc/design_review.rst.
-- The channel costs about twice its run-time budget (doc/notes/channel-run-time.md). Its clock, reset, reference and modulation sources are written out edge by edge by bench/clock_sources.py, each 100 ns edge in four pieces, because runs stopped at clock edges with a nan iterate on one straight ramp (doc/notes/phase-generator-gate-delays.md). The node where that starts is not found yet.
-- ngspice finds no DC operating point for the closed-loop preamplifier by itself. The transient benches start from a supply ramp with uic, and the small-signal benches include the operating-point aid of bench/preamp_op_aid.inc, which no transient bench includes.
+- The design's failures and their fixes are kept in doc/notes/, the reviews in doc/design_review.rst and the crossing runs in doc/crossings.md.
+- The channel costs about twice its run-time budget (doc/notes/channel-run-time.md). Its clock, reset, reference and modulation sources are written out edge by edge by bench/clock_sources.py, each 100 ns edge in four pieces, because runs stopped at clock edges with a nan iterate on one straight ramp (doc/notes/phase-generator-gate-delays.md).
+- ngspice finds no DC operating point for the closed-loop preamplifier by itself. The small-signal benches take their operating point from a power-up transient, whose node voltages are applied as nodesets to the circuit sourced again, and include the operating-point aid of bench/preamp_op_aid.inc, which no transient bench includes.
