@@ -41,10 +41,10 @@ XMn_outp ci_b 0 vint avdd sg13_hv_pmos w=1u l=0.5u ng=1
 XRinn inn vcm 0 rppd w=1u l=7.7u b=0
 
 * DC PATH
-* a weakly conducting reset device sets the operating point; it is far above the impedance
-* of Cint at the crossing, so it moves the loop only at low frequency
-Vweak weak 0 {vdd/2+0.6}
-XMweak vint weak sum 0 sg13_hv_nmos w=0.5u l=10u ng=1
+* 1e13 Ohm sets the operating point, about 40 times the 2.7e11 Ohm of Cint at
+* 1 Hz, the lowest frequency here. A weakly conducting NMOS served at tt and
+* slow, but at fast it conducted enough to turn the loop's phase at 1 Hz.
+Rdc vint sum 1e13
 
 * COMPARATOR LOAD
 Xcmp vint vthp vthn on 0 up_h down_h up down ib_cmp avdd dvdd 0 window_comparator

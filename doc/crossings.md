@@ -22,16 +22,15 @@ The three corners of signoff/forlock.toml hold supply, temperature and the passi
 | preamp_loop, pm_deg (at least 45) | 93.5 | 93.2 | 93.8 | 92.9 |
 | preamp_loop, pm_init_deg, init high | 62.5 (40 dB only) | 51.0 (40 dB only) | 51.4 to 52.8 | 60.3 to 62.3 |
 | preamp_cmfb, pm_deg (at least 45) | 78.8 | 65.8 | 71.5 | 75.2 |
-| integrator_loop, pm_deg (at least 45) | 93.2 | no figure | no figure | 91.7 |
+| integrator_loop, pm_deg (at least 45) | 93.2 | 92.5 (after the fix below) | 93.4 (after the fix below) | 91.7 |
 | modulator, inl_pct (at most 1) | 0.0162 | 0.0038 | 0.0127 (ideal source resistors, see below) | 0.0035 |
 
 The clock level shifter at dvdd 1.08 V with avdd 3.6 V ran in the modulator bench: inl_pct 0.0051 at shifter_ss and 0.0042 at shifter_ff, so clk, rst_n and chop crossed into the 3.3 V domain at both ends.
 
 ## What failed
 
-- integrator_loop at fast_hot_low: the post stopped because the loop gain's phase at 1 Hz is 84 degrees, not a lag, so no margin is read. The loop at tt, slow and fast reads 91.9 to 93.3 degrees.
-- integrator_loop at ss_bcs: the operating point failed (vint and the summing node missing from the op file).
+- integrator_loop at fast_hot_low: the post stopped because the loop gain's phase at 1 Hz is 84 degrees, not a lag, so no margin is read, and at ss_bcs the operating point failed. The cause was the bench's DC path, a weakly conducting NMOS that conducted far too much at ff and 70 C. With an ideal 1e13 Ohm resistor in its place both cases read a margin (doc/notes/integrator-loop-dc-path.md, `signoff sim build/crossings/CROSSING.toml integrator_loop --corner CROSSING --samples 0` at commit 4da5caf with the fix).
 - modulator at ss_bcs: the run stopped 2.8 us into the supply ramp with clk turned into nan at the bench's rppd source resistor. The bench now drives clk, rst_n and chop through ideal 2 kOhm resistors (doc/notes/modulator-ss-bcs-power-up.md), and the case run again at commit 75ceb53 read inl_pct 0.0127, pulse step 0.302 V (`signoff sim build/crossings/ss_bcs.toml modulator --corner ss_bcs --samples 0`). The other modulator cases above ran with the rppd sources.
 - preamp_loop prints the init-high margin only at 40 dB at slow_cold and fast_hot_low, as at the three corners (signoff/pending, init_power_up).
 
-The two integrator_loop cases stay open in signoff/pending under corner_crossings.
+Every block now gives its figure at every crossing, and every figure meets its row. The init-high margins at 34 and 26 dB stay open under init_power_up in signoff/pending.
