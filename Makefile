@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM := build/cosim/lockin_counter_cosim.vvp
 RTL := rtl/lockin_counter.sv rtl/lockin_counter_cosim.sv
 
-.PHONY: all build layout layout-png sim test signoff crossings clean
+.PHONY: all build layout layout-png sim test signoff crossings plots clean
 
 all: build
 
@@ -47,6 +47,11 @@ signoff: build
 JOBS ?= 4
 crossings: build
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
+
+# The datasheet's plots, from the tt runs of preamp_ac (--samples 0), preamp_noise_sweep
+# and modulator left in build/signoff by signoff sim.
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
