@@ -28,6 +28,7 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/forlock.toml BENCH --corner C` on this machine on 2026-12-22, one ngspice run a core with up to eight runs sharing the machine. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
+<!-- results table: begin -->
 | Row | Bench figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | gain_error | preamp_ac.gain_error_db (40, 34, 26 dB) | at most 0.3 dB | 0.053, 0.021, 0.032 | 0.032, 0.010, 0.025 | 0.101, 0.047, 0.045 |
@@ -46,6 +47,7 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
+<!-- results table: end -->
 
 preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The rows model_agreement and the counter's flow rows have no figure yet. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
 
@@ -63,6 +65,7 @@ The project needs `signoff`, the tested sign-off command installed on the machin
 
 ## Notes
 
+- The datasheet, with pins, operating conditions, results and plots, is doc/datasheet.md.
 - The design's failures and their fixes are kept in doc/notes/, and the reviews in doc/design_review.rst.
 - The channel costs about twice its run-time budget (doc/notes/channel-run-time.md). Its clock, reset, reference and modulation sources are written out edge by edge by bench/clock_sources.py, each 100 ns edge in four pieces, because runs stopped at clock edges with a nan iterate on one straight ramp (doc/notes/phase-generator-gate-delays.md). The node where that starts is not found yet.
 - ngspice finds no DC operating point for the closed-loop preamplifier by itself. The transient benches start from a supply ramp with uic, and the small-signal benches include the operating-point aid of bench/preamp_op_aid.inc, which no transient bench includes.
