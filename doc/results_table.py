@@ -162,7 +162,7 @@ def table(corners, rows, values):
     return lines
 
 
-def block(sections, sources):
+def block(sections, sources, note=None):
     lines = [BEGIN, ""]
     for title, config, corners, rows, values in sections:
         lines += [f"{title} ({config}):", ""] + table(corners, rows, values) + [""]
@@ -174,10 +174,13 @@ def block(sections, sources):
     lines += [
         "",
         "A range gives the least and greatest of several figures (gain settings or mismatch samples). "
-        "A blank cell is a corner that the row does not cover, and the run's report holds the verdicts.",
+        "A blank cell is a corner that the row does not cover. The verdicts are signoff's, "
+        "and signoff/pending lists every row that is not met.",
         "",
-        END,
     ]
+    if note:
+        lines += [note, ""]
+    lines.append(END)
     return "\n".join(lines)
 
 
@@ -200,6 +203,7 @@ def main(argv=None):
                         help="a values.csv for one configuration, repeatable "
                              "(default: build/signoff/CONFIG/spec/values.csv of every configuration)")
     parser.add_argument("--run", help="words naming the run, in place of the command read from the path")
+    parser.add_argument("--note", help="a paragraph to print under the table")
     parser.add_argument("--write", action="append", metavar="FILE", help="target file, repeatable")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
@@ -223,7 +227,7 @@ def main(argv=None):
             sources.append(describe_run(path, found, args.run))
         sections.append((title, config, corners, rows, values))
 
-    text = block(sections, sources)
+    text = block(sections, sources, args.note)
     for target in args.write or [os.path.join(args.root, target) for target in TARGETS]:
         replace_block(target, text)
 
