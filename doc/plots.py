@@ -29,7 +29,7 @@ def stamp(path, bench):
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py"})
     plt.close(figure)
 
 
@@ -110,7 +110,7 @@ def plot_density(folder, output):
     upper.set_title(stamp(path, "modulator"), fontsize=9)
     lower.plot(inputs * 1e3, error, "o-")
     lower.axhline(0, color="0.6", linewidth=1)
-    lower.set_ylabel("Error (%)")
+    lower.set_ylabel("Error (% of limit)")
     lower.set_xlabel("Differential input outp - outn (mV)")
     lower.grid(True, alpha=0.3)
     save(figure, output)

@@ -35,7 +35,7 @@ def load_toml(path):
 
 
 def read_config(path, root="."):
-    """Corners and rows of one configuration; rows of included (locked) files come first."""
+    """Corners and rows of one configuration, with the rows of included (locked) files first."""
     top = load_toml(os.path.join(root, path))
     includes = top.get("include", [])
     if isinstance(includes, str):
