@@ -173,6 +173,8 @@ def block(sections, sources, note=None):
     lines += [f"- {source}" for source in sources]
     lines += [
         "",
+        "Netlist names the circuit behind each figure: schematic, extracted (the drawn core's layout), "
+        "model, or configured (a command bench that brings its own design, such as the counter's Icarus benches). "
         "A range gives the least and greatest of several figures (gain settings or mismatch samples). "
         "A blank cell is a corner that the row does not cover. The verdicts are signoff's, "
         "and signoff/pending lists every row that is not met.",

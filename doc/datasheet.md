@@ -83,7 +83,7 @@ init is high for a short time after power-up and low in operation. The channel b
 
 ## Results
 
-The table below is written by doc/results_table.py from the values.csv files that `signoff run` (or `signoff sim`) leaves, and from the rows of the configurations and their locked limits files. The Netlist column says where each figure comes from: the schematic, the extracted layout of the drawn preamp core, or the channel model. No figure comes from the model yet, because the model is not built.
+The table below is written by doc/results_table.py from the values.csv files that `signoff run` (or `signoff sim`) leaves, and from the rows of the configurations and their locked limits files. Every analog figure is from the schematic or, for the drawn preamp core, from its extracted layout, and the counter's figures come from its Icarus benches. No figure comes from the channel model yet, because the model is not built.
 
 To fill it from a whole sign-off run:
 
