@@ -28,6 +28,7 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 
 Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/forlock.toml BENCH --corner C` on this machine on 2026-12-22, one ngspice run a core with up to eight runs sharing the machine. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
+<!-- results table: begin -->
 | Row | Bench figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | gain_error | preamp_ac.gain_error_db (40, 34, 26 dB) | at most 0.3 dB | 0.053, 0.021, 0.032 | 0.032, 0.010, 0.025 | 0.101, 0.047, 0.045 |
@@ -47,6 +48,7 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | counter_flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, at least 0 ns, 0 | 249797.7, 0.1248, 0 | | |
+<!-- results table: end -->
 
 preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The row model_agreement has no figure yet. The counter's flow rows come from its routed layout, timed at the flow's own slow and fast Liberty corners, and stand under tt, where the rows sit. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
 
@@ -76,6 +78,7 @@ The preamp core is drawn by layout/preamp_core.py, a klayout.db script that plac
 
 ## Notes
 
+- The datasheet, with pins, operating conditions, results and plots, is doc/datasheet.md.
 - The design's failures and their fixes are kept in doc/notes/, the reviews in doc/design_review.rst and the crossing runs in doc/crossings.md.
 - The channel costs about twice its run-time budget (doc/notes/channel-run-time.md). Its clock, reset, reference and modulation sources are written out edge by edge by bench/clock_sources.py, each 100 ns edge in four pieces, because runs stopped at clock edges with a nan iterate on one straight ramp (doc/notes/phase-generator-gate-delays.md).
 - ngspice finds no DC operating point for the closed-loop preamplifier by itself. The small-signal benches take their operating point from a power-up transient, whose node voltages are applied as nodesets to the circuit sourced again, and include the operating-point aid of bench/preamp_op_aid.inc, which no transient bench includes.
