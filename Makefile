@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM := build/cosim/lockin_counter_cosim.vvp
 RTL := rtl/lockin_counter.sv rtl/lockin_counter_cosim.sv
 
-.PHONY: all build layout layout-png sim test signoff crossings clean
+.PHONY: all build layout layout-png sim test signoff crossings records records-depth records-noise records-steps clean
 
 all: build
 
@@ -47,6 +47,22 @@ signoff: build
 JOBS ?= 4
 crossings: build
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
+
+# Long records of the channel model, from the block parameters that the channel
+# bench wrote at one corner. Results in build/records.
+PARAMETERS ?= model/parameters_tt.json
+RECORDS := build/records
+
+records: records-depth records-noise records-steps
+
+records-depth:
+	$(PYTHON) -m model.records depth $(PARAMETERS) --folder $(RECORDS)
+
+records-noise:
+	$(PYTHON) -m model.records noise $(PARAMETERS) --folder $(RECORDS)
+
+records-steps:
+	$(PYTHON) -m model.records steps $(PARAMETERS) --folder $(RECORDS)
 
 clean:
 	rm -rf build

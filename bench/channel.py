@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -27,8 +28,8 @@ CINT_UNITS = 3
 # COMPARATOR STAIRCASE
 STAIR_PERIOD_S = 20e-6
 STAIR_START_S = 0.4e-3
-STAIR_STEP_V = 4e-3
-STAIR_LEVELS = 8   # on each side of a ladder tap
+STAIR_STEP_V = 5e-3
+STAIR_LEVELS = 6   # on each side of a ladder tap
 TAPS = (0.56, 0.44)  # vthp and vthn in shares of avdd
 
 
@@ -115,7 +116,7 @@ def write_decks(folder, stop_ms=None):
                            [("wrdata preamp.txt", f"wrdata {name}.txt"), ("* SUPPLY AND BIAS", f".param depth={depth}\n\n* SUPPLY AND BIAS")])
 
     with open(os.path.join(folder, "modulator_clock.inc"), "w") as handle:
-        handle.write(clock_sources.pwl("Vclk", "clk_s", clock_sources.square(252.5e-6, 250e-6, 5.2525e-3), "{dvdd}"))
+        handle.write(clock_sources.pwl("Vclk", "clk_s", clock_sources.square(252.5e-6, 250e-6, 4.2525e-3), "{dvdd}"))
         handle.write(clock_sources.pwl("Vrst", "rst_s", [(100e-6, True)], "{dvdd}"))
     decks["modulator"] = deck("bench/channel_modulator.sp", folder, "modulator.sp")
 
@@ -160,6 +161,8 @@ def main():
         for name in ("ota", "comparator", "preamp_step", "preamp_still", "modulator"):
             simulate(decks[name], folder)
         found, gain, trips = parameters(folder)
+        # only the reruns have been waited for so far
+        rerun_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     except BaseException:
         channel_run[0].kill()
         channel_run[0].wait()
@@ -191,6 +194,7 @@ def main():
         wrdata.report(name, found[name])
     for name in ("band_up", "band_down"):
         wrdata.report(f"{name}_mv", trips[name] * 1e3)
+    wrdata.report("rerun_cpu_s", rerun_cpu)
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(clk) v(up) v(down) v(vint) v(vcm) v(inp) v(inn)
-tran 5u 5.2525m 0 10u uic
+tran 5u 4.2525m 0 10u uic
 let clk = v(clk)
 let up = v(up)
 let down = v(down)

@@ -34,12 +34,15 @@ XCsn outn vcm cap_cmim w=25.82u l=25.82u
 XWp outp 0 cparasitic c=30f
 XWn outn 0 cparasitic c=30f
 
+* The channel bench's options, not the preamp benches' tight abstol, so that
+* the legs here behave as they do in the channel run. The 25 us step passed every
+* corner in the leg bias start-up runs.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ina) v(inb) v(outp) v(outn) i(vsense_a) i(vsense_b)
-tran 10u 51m 0 10u uic
+tran 10u 51m 0 25u uic
 let input = v(ina) - v(inb)
 let output = v(outp) - v(outn)
 let isens_a = i(vsense_a)
