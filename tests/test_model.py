@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -75,6 +76,21 @@ class Model(unittest.TestCase):
         again = channel.run(parameters, noise=True, seed=3, windows=4)["counts"]
         self.assertEqual(first, again)
         self.assertEqual(channel.run(parameters)["counts"], channel.run(IDEAL)["counts"])
+
+    def test_legs_compress_only_at_large_swing(self):
+        # At 1 V the legs' tanh(v/8Ut) carries 0.2 of the linear current, so the
+        # output decays more slowly than exp(-t/tau); at 20 mV the law stays linear.
+        results = {}
+        for swing in (0.02, 1.0):
+            preamp = channel.Preamp(gain=1.0, highpass_hz=0.7, temp_c=27)
+            preamp.start(0.0, swing)
+            preamp.step(swing, 0.0)
+            results[swing] = (preamp.compressive, preamp.step(swing, 0.05) / swing)
+        linear = math.exp(-0.05 * 2 * math.pi * 0.7)
+        self.assertFalse(results[0.02][0])
+        self.assertAlmostEqual(results[0.02][1], linear, places=9)
+        self.assertTrue(results[1.0][0])
+        self.assertGreater(results[1.0][1], linear + 0.1)
 
     def test_missing_parameter_fails(self):
         parameters = dict(IDEAL)
