@@ -2,8 +2,13 @@
 .param input={0.25*0.06*vdd}
 
 * SUPPLIES
+* The modulator bench's supply branches are kept, because at slow the same
+* blocks on one avdd node stopped with timestep too small at clk at 32 us.
 Vavdd avdd 0 pwl(0 0 10u {vdd})
 Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+Vpg avdd avdd_pg 0
+Vint avdd avdd_int 0
+Vcmp avdd avdd_cmp 0
 
 * CLOCK AND RESET
 * clk first rises at 252.5 us and rst_n at 100 us, each edge in four pieces as in
@@ -28,11 +33,15 @@ XRsens_b isens_b 0 0 rhigh w=1u l=73.5u b=0
 XMpre ib_pre ib_pre avdd avdd sg13_hv_pmos w=2u l=2u ng=1
 
 * MODULATOR
-Xphase clk rst_n chop p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb avdd dvdd 0 phase_generator
-Xint inp inn vint vcm vrefp vrefn up_h down_h p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb ib_int avdd 0 integrator
-Xcmp vint vthp vthn p2 rst up_h down_h up down ib_cmp avdd dvdd 0 window_comparator
-XCup up 0 cparasitic c=25f
-XCdown down 0 cparasitic c=25f
+Xphase clk rst_n chop p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb avdd_pg dvdd 0 phase_generator
+Xint inp inn vint vcm vrefp vrefn up_h down_h p1 p1b p1d p1db p2 p2b p2d p2db rst rstb cn cnb cf cfb ib_int avdd_int 0 integrator
+Xcmp vint vthp vthn p2 rst up_h down_h up down ib_cmp avdd_cmp dvdd 0 window_comparator
+
+* COUNTER LOAD
+XCup_ff up 0 cparasitic c=5f
+XCup_w up 0 cparasitic c=20f
+XCdn_ff down 0 cparasitic c=5f
+XCdn_w down 0 cparasitic c=20f
 
 .option trtol=1
 
