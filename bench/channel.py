@@ -138,7 +138,7 @@ def parameters(folder):
 
     found = {"avdd": float(os.environ["SIGNOFF_VDD"]), "temp_c": float(os.environ["SIGNOFF_TEMP"])}
     preamp = model_runs.preamp_step(read("preamp_step"), read("preamp_still"))
-    found.update({name: preamp[name] for name in ("isens_a", "isens_b", "preamp_gain", "highpass_hz", "preamp_offset")})
+    found.update({name: preamp[name] for name in ("isens_a", "isens_b", "preamp_gain", "highpass_hz", "leg_lag", "preamp_offset")})
     gain = model_runs.ota_gain(read("ota"))
     found["leak"] = (CS_UNITS + CREF_UNITS) / (gain * CINT_UNITS)
     found.update(model_runs.modulator_steps(read("modulator"), found["leak"]))
@@ -189,6 +189,7 @@ def main():
         wrdata.report(f"{name}_ua", found[name] * 1e6)
     wrdata.report("preamp_gain", found["preamp_gain"])
     wrdata.report("highpass_hz", found["highpass_hz"])
+    wrdata.report("leg_lag_ms", found["leg_lag"] * 1e3)
     wrdata.report("ota_gain_db", 20 * math.log10(gain))
     for name in ("input_gain", "pulse_step", "threshold_up", "threshold_down"):
         wrdata.report(name, found[name])

@@ -7,7 +7,6 @@ import numpy as np
 from .wrdata import MeasureError
 
 STEP_AT_S = 1e-3         # the sensor step of the preamp rerun, as the channel's first ref rise
-GAIN_READ_S = 0.5e-3     # after the step, once the OTA has settled
 HALF_PERIOD_S = 50e-3    # half a reference period
 FIRST_SAMPLE_S = 0.25e-3  # the modulator first samples the stepped output a quarter period later
 GUARD_S = 1e-6
@@ -21,33 +20,63 @@ def _level(time, vector, start, stop):
     return float(np.mean(vector[chosen]))
 
 
-def _decay_tau(mean_share, start, stop, read):
-    """Time constant whose exponential has mean_share of its value at read as its mean over [start, stop]."""
-    def share(tau):
-        return tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau)) * math.exp(read / tau)
+def high_pass_response(tau, lag, after):
+    """Step response of a high-pass whose legs return the charge with a first-order lag."""
+    if lag == 0:
+        return np.exp(-after / tau)
+    system = np.array([[0.0, -1.0], [1 / (tau * lag), -1 / lag]])
+    values, vectors = np.linalg.eig(system)
+    weights = np.linalg.solve(vectors, [1.0, 0.0])
+    return np.real((vectors[0] * weights) @ np.exp(np.outer(values, after)))
 
-    if not 0 < mean_share < 1:
-        raise MeasureError(f"step keeps {mean_share:.4g} of its size over the half period, no high-pass decay")
-    low, high = 1e-3, 1e4
-    if share(high) < mean_share:
-        return math.inf
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if share(middle) < mean_share:
-            low = middle
+
+def _golden(cost, low, high, rounds=60):
+    """Minimum of a one-dimensional cost on [low, high] by golden section, in log scale."""
+    ratio = (math.sqrt(5) - 1) / 2
+    low, high = math.log(low), math.log(high)
+    for _ in range(rounds):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if cost(math.exp(left)) < cost(math.exp(right)):
+            high = right
         else:
-            high = middle
-    return math.sqrt(low * high)
+            low = left
+    return math.exp(0.5 * (low + high))
+
+
+def fit_high_pass(after, response):
+    """Amplitude, time constant and leg lag that fit response, least squares."""
+    def residue(tau, lag):
+        shape = high_pass_response(tau, lag, after)
+        amplitude = np.dot(shape, response) / np.dot(shape, shape)
+        return float(np.sum((response - amplitude * shape) ** 2)), amplitude
+
+    def best_tau(lag):
+        return _golden(lambda tau: residue(tau, lag)[0], 5e-3, 50.0)
+
+    lags = [0.0] + list(np.geomspace(0.1e-3, 30e-3, 25))
+    errors = [residue(best_tau(lag), lag)[0] for lag in lags]
+    index = int(np.argmin(errors))
+    lag = lags[index]
+    if index > 0:
+        low = lags[max(index - 1, 1)] if index > 1 else 0.05e-3
+        high = lags[min(index + 1, len(lags) - 1)]
+        lag = _golden(lambda value: residue(best_tau(value), value)[0], low, high, rounds=30)
+        if residue(best_tau(0.0), 0.0)[0] <= residue(best_tau(lag), lag)[0]:
+            lag = 0.0
+    tau = best_tau(lag)
+    error, amplitude = residue(tau, lag)
+    return amplitude, tau, lag, math.sqrt(error / after.size)
 
 
 def preamp_step(stepped, still):
-    """Sensor currents, gain, high-pass corner and rest level from the two preamp reruns.
+    """Sensor currents, gain, high-pass corner, leg lag and rest level from the two preamp reruns.
 
     stepped and still are the runs with and without the channel's sensor step at
-    STEP_AT_S; the difference of their outputs is the step response. It is matched by
-    a first-order high-pass with the same value GAIN_READ_S after the step and the same
-    mean over the half period from the modulator's first sample on, because that mean
-    is what the count sees.
+    STEP_AT_S; the difference of their outputs is the step response. It is fitted over
+    the half period from the modulator's first sample on by a high-pass whose legs
+    return the charge with a first-order lag, because the legs' inner nodes hold
+    their return back for the first milliseconds.
     """
     names = ("time", "input", "output", "isens_a", "isens_b")
     for run in (stepped, still):
@@ -66,14 +95,17 @@ def preamp_step(stepped, still):
     input_step = _level(time, step_in, STEP_AT_S + 0.2e-3, end)
     if abs(input_step) < 1e-6:
         raise MeasureError(f"sensor step of {input_step * 1e3:.4g} mV, too small to read")
-    output_at = float(np.interp(STEP_AT_S + GAIN_READ_S, time, step_out))
-    if output_at / input_step <= 0:
-        raise MeasureError(f"preamp gain {output_at / input_step:.4g} is not positive (output sign)")
 
-    mean_share = _level(time, step_out, STEP_AT_S + FIRST_SAMPLE_S, end) / output_at
-    tau = _decay_tau(mean_share, FIRST_SAMPLE_S, HALF_PERIOD_S, GAIN_READ_S)
-    highpass = 0.0 if tau == math.inf else 1 / (2 * math.pi * tau)
-    gain = output_at / input_step * math.exp(GAIN_READ_S / tau)
+    chosen = (time >= STEP_AT_S + FIRST_SAMPLE_S) & (time <= end)
+    after = time[chosen] - STEP_AT_S
+    amplitude, tau, lag, rms = fit_high_pass(after, step_out[chosen])
+    gain = amplitude / input_step
+    if gain <= 0:
+        raise MeasureError(f"preamp gain {gain:.4g} is not positive (output sign)")
+    if tau > 40.0:
+        raise MeasureError("the step response does not decay, no high-pass")
+    if rms > 0.01 * abs(amplitude):
+        raise MeasureError(f"the step response departs from a high-pass by {rms / abs(amplitude):.2%} rms")
 
     isens_a = _level(time, still["isens_a"], STEP_AT_S - 0.5e-3, STEP_AT_S)
     isens_b = _level(time, still["isens_b"], STEP_AT_S - 0.5e-3, STEP_AT_S)
@@ -84,10 +116,12 @@ def preamp_step(stepped, still):
     return {
         "isens_a": isens_a,
         "isens_b": isens_b,
-        "preamp_gain": gain,
-        "highpass_hz": highpass,
+        "preamp_gain": float(gain),
+        "highpass_hz": 1 / (2 * math.pi * tau),
+        "leg_lag": float(lag),
         "preamp_offset": offset,
         "input_step": input_step,
+        "fit_rms": rms,
     }
 
 

@@ -27,6 +27,7 @@ PARAMETERS = {
     "isens_b": "blind sensor current, A",
     "preamp_gain": "differential gain at 40 dB, V/V",
     "highpass_hz": "high-pass corner, Hz",
+    "leg_lag": "lag of the legs' return behind the output, s",
     "preamp_offset": "differential output at rest, V",
     "input_gain": "vint step for 1 V differential input, V/V",
     "pulse_step": "vint step of one pulse, V",
@@ -57,8 +58,8 @@ def check(parameters):
     for name in ("avdd", "isens_a", "isens_b", "preamp_gain", "input_gain", "pulse_step"):
         if values[name] <= 0:
             raise ModelError(f"parameter {name} must be positive")
-    if values["highpass_hz"] < 0 or values["noise_nv"] < 0:
-        raise ModelError("highpass_hz and noise_nv can't be negative")
+    if min(values["highpass_hz"], values["leg_lag"], values["noise_nv"]) < 0:
+        raise ModelError("highpass_hz, leg_lag and noise_nv can't be negative")
     if not 0 <= values["leak"] < 1:
         raise ModelError("leak must lie in [0, 1)")
     if not values["threshold_down"] < 0 < values["threshold_up"]:
@@ -69,24 +70,40 @@ def check(parameters):
 class Preamp:
     """Capacitive-feedback preamplifier: gain and a high-pass from the legs across CB.
 
-    The legs carry Ix tanh(v/4Ut) each side. Below a tenth of 8 Ut of differential
-    swing their conductance is within 0.3% of its small-signal value, and the
-    exact linear step is used.
+    The legs return the output's charge at rate w, which follows the output with
+    the lag of their inner nodes: dy/dt = -w, dw/dt = (f(y)/tau - w)/lag. f is the
+    legs' law 8Ut tanh(y/8Ut). Below a tenth of 8 Ut of differential swing its
+    slope is within 0.3% of one, and the exact linear step is used.
     """
 
-    def __init__(self, gain, highpass_hz, temp_c, offset=0.0):
+    def __init__(self, gain, highpass_hz, temp_c, offset=0.0, lag=0.0):
         self.gain = gain
         self.offset = offset
         self.tau = math.inf if highpass_hz == 0 else 1 / (2 * math.pi * highpass_hz)
+        self.lag = lag
         self.scale = 8 * BOLTZMANN * (temp_c + 273.15) / CHARGE   # 8 Ut
         self.held = None     # input level the output has settled to
         self.output = 0.0    # differential output against its rest level
+        self.rate = 0.0      # legs' return, V/s
         self.compressive = False
+        self.transitions = {}
 
     def start(self, level, swing):
         self.held = level
         self.output = 0.0
+        self.rate = 0.0
         self.compressive = swing > 0.1 * self.scale
+
+    def law(self, output):
+        return self.scale * math.tanh(output / self.scale) if self.compressive else output
+
+    def transition(self, duration):
+        """State transition over duration of the linear legs, from the eigenvalues."""
+        if duration not in self.transitions:
+            system = np.array([[0.0, -1.0], [1 / (self.tau * self.lag), -1 / self.lag]])
+            values, vectors = np.linalg.eig(system)
+            self.transitions[duration] = np.real(vectors @ np.diag(np.exp(values * duration)) @ np.linalg.inv(vectors))
+        return self.transitions[duration]
 
     def step(self, level, duration):
         """Output after a step to level, held for duration seconds."""
@@ -94,15 +111,25 @@ class Preamp:
         self.held = level
         if self.tau == math.inf:
             return self.output + self.offset
-        if not self.compressive:
-            self.output *= math.exp(-duration / self.tau)
+        if self.lag == 0:
+            if not self.compressive:
+                self.output *= math.exp(-duration / self.tau)
+                return self.output + self.offset
+            pieces = 20
+            for _ in range(pieces):
+                half = self.output - self.law(self.output) / self.tau * duration / pieces / 2
+                self.output -= self.law(half) / self.tau * duration / pieces
             return self.output + self.offset
-        pieces = 20
+        if not self.compressive:
+            self.output, self.rate = self.transition(duration) @ np.array([self.output, self.rate])
+            return self.output + self.offset
+        pieces = max(20, int(math.ceil(4 * duration / self.lag)))
+        piece = duration / pieces
         for _ in range(pieces):
-            rate = self.scale * math.tanh(self.output / self.scale) / self.tau
-            half = self.output - rate * duration / pieces / 2
-            rate = self.scale * math.tanh(half / self.scale) / self.tau
-            self.output -= rate * duration / pieces
+            half_output = self.output - self.rate * piece / 2
+            half_rate = self.rate + (self.law(self.output) / self.tau - self.rate) / self.lag * piece / 2
+            self.output -= half_rate * piece
+            self.rate += (self.law(half_output) / self.tau - half_rate) / self.lag * piece
         return self.output + self.offset
 
 
@@ -170,7 +197,7 @@ def run(parameters, depth=0.0005, gain_db=40, phase_s=0.0, noise=False, seed=1,
     if gain_db not in GAIN_RATIOS:
         raise ModelError(f"no gain setting of {gain_db} dB")
     gain = values["preamp_gain"] * GAIN_RATIOS[gain_db] / GAIN_RATIOS[40]
-    preamp = Preamp(gain, values["highpass_hz"], values["temp_c"], values["preamp_offset"])
+    preamp = Preamp(gain, values["highpass_hz"], values["temp_c"], values["preamp_offset"], values["leg_lag"])
     counter = Counter()
     generator = np.random.default_rng(seed)
     noise_rms = values["noise_nv"] * 1e-9 * math.sqrt(0.5 / (CLOCK_S / 2)) if noise else 0.0

@@ -17,6 +17,7 @@ IDEAL = {
     "isens_b": 10e-6,
     "preamp_gain": 100.0,
     "highpass_hz": 0.0,
+    "leg_lag": 0.0,
     "preamp_offset": 0.0,
     "input_gain": 5 / 3,
     "pulse_step": 2 * 0.15 * 3.3 / 3,

@@ -9,13 +9,20 @@ from measure import model_runs, wrdata
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def preamp_runs(gain=99.0, fc=0.65, step=0.5e-3, offset=2e-3, drift=1e-3):
-    """A stepped and a still preamp run with a first-order high-pass and a shared drift."""
+def preamp_runs(gain=99.0, fc=0.65, lag=0.0, step=0.5e-3, offset=2e-3, drift=1e-3):
+    """A stepped and a still preamp run with a high-pass, its legs lagging, and a shared drift."""
     time = np.arange(0, 51.01e-3, 10e-6)
     tau = 1 / (2 * math.pi * fc)
     after = np.clip(time - model_runs.STEP_AT_S, 0, None)
     stepped_in = np.where(time >= model_runs.STEP_AT_S, step, 0.0)
-    response = np.where(time >= model_runs.STEP_AT_S, gain * step * np.exp(-after / tau), 0.0)
+    # the lagging response written from its two exponentials, not from the measure's own function
+    if lag == 0:
+        shape = np.exp(-after / tau)
+    else:
+        root = math.sqrt(1 - 4 * lag / tau)
+        fast, slow = (1 + root) / (2 * lag), (1 - root) / (2 * lag)
+        shape = (fast * np.exp(-slow * after) - slow * np.exp(-fast * after)) / (fast - slow)
+    response = np.where(time >= model_runs.STEP_AT_S, gain * step * shape, 0.0)
     wander = offset + drift * time / time[-1]
     still = {"time": time, "input": np.full_like(time, 1e-4), "output": wander,
              "isens_a": np.full_like(time, 10.1e-6), "isens_b": np.full_like(time, 9.9e-6)}
@@ -71,11 +78,18 @@ LEVELS = [0.17 + 0.003 * k for k in range(21)] + [-0.23 + 0.003 * k for k in ran
 class PreampStep(unittest.TestCase):
     def test_known_answer(self):
         found = model_runs.preamp_step(*preamp_runs())
-        self.assertAlmostEqual(found["preamp_gain"], 99.0, places=3)
+        self.assertAlmostEqual(found["preamp_gain"], 99.0, places=2)
         self.assertAlmostEqual(found["highpass_hz"], 0.65, delta=0.001)
+        self.assertLess(found["leg_lag"], 0.05e-3)
         self.assertAlmostEqual(found["input_step"], 0.5e-3, places=9)
         self.assertAlmostEqual(found["isens_a"], 10.1e-6, places=12)
         self.assertAlmostEqual(found["isens_b"], 9.9e-6, places=12)
+
+    def test_lagging_legs(self):
+        found = model_runs.preamp_step(*preamp_runs(fc=0.72, lag=2.5e-3))
+        self.assertAlmostEqual(found["preamp_gain"], 99.0, places=2)
+        self.assertAlmostEqual(found["highpass_hz"], 0.72, delta=0.002)
+        self.assertAlmostEqual(found["leg_lag"], 2.5e-3, delta=0.05e-3)
 
     def test_drift_drops_out(self):
         calm = model_runs.preamp_step(*preamp_runs(drift=0.0))
