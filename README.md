@@ -53,7 +53,7 @@ Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a
 
 ## Channel model
 
-model/channel.py is a discrete-time model of the whole channel, one step a clock period. The sensor currents feed the bridge, and the active sensor steps by the modulation depth while the modulation is high. The preamplifier is a gain and a one-pole high-pass, with the legs' Ix tanh(v/4Ut) law switched in only when the output swing exceeds a tenth of 8 Ut. The integrator samples outp at the end of p1 and outn at the end of p2, adds the input step less one pulse step for each decision, and loses a share of its residue each clock to the OTA's finite gain. The two comparators decide at clk falling against their own trip points. The counter is modelled register for register after rtl/lockin_counter.sv, on the channel bench's clock, reset and reference, and Cint is reversed in the p1 after each chop toggle, after that clock's decision. Noise is the preamplifier's input noise density, drawn from a seeded generator once for each sample, and is off in the comparison with the transistors.
+model/channel.py is a discrete-time model of the whole channel, one step a clock period. The sensor currents feed the bridge, and the active sensor steps by the modulation depth while the modulation is high. The preamplifier is a gain and a high-pass pole whose legs return the output's charge with a lag of a few milliseconds (doc/notes/model-preamp-step-shape.md), with the legs' Ix tanh(v/4Ut) law switched in only when the output swing exceeds a tenth of 8 Ut. The integrator samples outp at the end of p1 and outn at the end of p2, adds the input step less one pulse step for each decision, and loses a share of its residue each clock to the OTA's finite gain. The two comparators decide at clk falling against their own trip points. The counter is modelled register for register after rtl/lockin_counter.sv, on the channel bench's clock, reset and reference, and Cint is reversed in the p1 after each chop toggle, after that clock's decision. Noise is the preamplifier's input noise density, drawn from a seeded generator once for each sample, and is off in the comparison with the transistors.
 
 The channel bench is a command bench (bench/channel.py). It writes its decks into the run folder with the corner's header and netlist, starts the whole-channel run (bench/channel.sp), and runs the block reruns one after another while the channel runs:
 
@@ -61,7 +61,7 @@ The channel bench is a command bench (bench/channel.py). It writes its decks int
 |---|---|---|
 | OTA DC sweep | bench/channel_ota.sp | leak = (Cs + Cref) / (A Cint) |
 | comparator staircase, 5 mV steps | bench/channel_comparator.sp | threshold_up, threshold_down |
-| 0.05% sensor step at 1.0 ms, and the same run without it, 51 ms | bench/channel_preamp.sp | isens_a, isens_b, preamp_gain, highpass_hz, preamp_offset |
+| 0.05% sensor step at 1.0 ms, and the same run without it, 51 ms | bench/channel_preamp.sp | isens_a, isens_b, preamp_gain, highpass_hz, leg_lag, preamp_offset |
 | modulator at a quarter of full scale, 8 clock periods | bench/channel_modulator.sp | input_gain, pulse_step |
 
 The measurements are in measure/model_runs.py. The reruns took 110 s of wall time at tt on a loaded machine (bench/channel.py run by hand with the corner's header and netlist and the channel cut to 0.02 ms), against a budget of 3 minutes. The bench then runs the model with noise off and prints count, idd_ua and valid_ms from the transistors, and model_count and model_error_pct (the difference in percent of the transistor count), with the parameters. It exits non-zero when a run or a measurement fails or a parameter is missing. `python3 bench/channel.py --stop-ms 3` cuts the channel run short while working on the reruns, and then prints no channel figures.
