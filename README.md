@@ -44,11 +44,11 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | sensor_current_a, _b (project) | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04 | 9.35 | 10.85 |
 | count_typical, count_corners | channel.count | 35 to 65 at tt, 25 to 80 | 50 | 52 | 53 |
 | supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
-| model_agreement | channel.model_error_pct (count 52, model 50) | at most 5% | 3.85 | | |
+| model_agreement | channel.model_error_pct (count 52, model 51) | at most 5% | 1.92 | | |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
 
-preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The counter's flow rows have no figure yet. The channel bench as a command bench with the model ran once, at tt (`signoff sim signoff/forlock.toml channel --corner tt`, 2026-12-22): count 52, idd_ua 74.66, valid_ms 202.25, model count 50, model_error_pct 3.85. That run's model had a one-pole high-pass. The model with the legs' lag gives 51 (2.0%) from the same run's reruns (doc/notes/model-preamp-step-shape.md), and the rest of the difference comes from a preamp offset at the init release that the reruns do not show (doc/notes/model-init-offset.md). The channel bench with the model has not run at slow or fast. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
+preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The counter's flow rows have no figure yet. The channel bench as a command bench with the model ran once, at tt (`signoff sim signoff/forlock.toml channel --corner tt`, 2026-12-22): count 52, idd_ua 74.66, valid_ms 202.25, model count 50, model_error_pct 3.85. That run's model had a one-pole high-pass. A second run with the legs' lag in the model, through a copy of the configuration (build/forlock_lag.toml), gave count 52, idd_ua 74.66, valid_ms 202.25, model count 51 and model_error_pct 1.92, with 94 s of CPU for the reruns (doc/notes/model-preamp-step-shape.md). The rest of the difference comes from a preamp offset at the init release that the reruns do not show (doc/notes/model-init-offset.md). The channel bench with the model has not run at slow or fast. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
 
 Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a corner, preamp_thd about 20 s, preamp_noise a few seconds, preamp_loop 4 to 5 minutes, modulator about 21 minutes, channel about 58 minutes (valid at 202.25 ms in the 205 ms run, at every corner).
 
