@@ -45,14 +45,36 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | sensor_current_a, _b (project) | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04 | 9.35 | 10.85 |
 | count_typical, count_corners | channel.count | 35 to 65 at tt, 25 to 80 | 50 | 52 | 53 |
 | supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
+| model_agreement | channel.model_error_pct (count 52, model 51) | at most 5% | 1.92 | | |
 | counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
 | counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | counter_flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, at least 0 ns, 0 | 249797.7, 0.1248, 0 | | |
 <!-- results table: end -->
 
-preamp_loop at slow finds no operating point at 26 dB, and cmfb_stability is missed by the circuit (see signoff/pending). The modulator misses its row at slow and fast with the gate-delay phase generator (doc/notes/modulator-linearity.md). The channel runs were made with a raised time limit before CI was given 80 minutes for them. The row model_agreement has no figure yet. The counter's flow rows come from its routed layout, timed at the flow's own slow and fast Liberty corners, and stand under tt, where the rows sit. The stretch row common_rejection needs its mismatch samples and has no figure recorded here.
+The table above is written by doc/results_table.py from the values that a `signoff run` leaves; the run it comes from is named under it. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason. The channel bench with the model ran in full at tt before CI (`signoff sim`, schematic, 2026-12-22): count 52, idd_ua 74.66, valid_ms 202.25, model count 51, model_error_pct 1.92, with 94 s of CPU for the block reruns. The remaining count of difference comes from a preamplifier offset at the init release that the reruns do not show (doc/notes/model-init-offset.md).
 
 Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a corner, preamp_thd about 20 s, preamp_noise a few seconds, preamp_loop 4 to 5 minutes, modulator about 21 minutes, channel about 58 minutes (valid at 202.25 ms in the 205 ms run, at every corner).
+
+## Channel model
+
+model/channel.py is a discrete-time model of the whole channel, one step a clock period. The sensor currents feed the bridge, and the active sensor steps by the modulation depth while the modulation is high. The preamplifier is a gain and a high-pass pole whose legs return the output's charge with a lag of a few milliseconds (doc/notes/model-preamp-step-shape.md), with the legs' Ix tanh(v/4Ut) law switched in only when the output swing exceeds a tenth of 8 Ut. The integrator samples outp at the end of p1 and outn at the end of p2, adds the input step less one pulse step for each decision, and loses a share of its residue each clock to the OTA's finite gain. The two comparators decide at clk falling against their own trip points. The counter is modelled register for register after rtl/lockin_counter.sv, on the channel bench's clock, reset and reference, and Cint is reversed in the p1 after each chop toggle, after that clock's decision. Noise is the preamplifier's input noise density, drawn from a seeded generator once for each sample, and is off in the comparison with the transistors.
+
+The channel bench is a command bench (bench/channel.py). It writes its decks into the run folder with the corner's header and netlist, starts the whole-channel run (bench/channel.sp), and runs the block reruns one after another while the channel runs:
+
+| Rerun | Deck | Parameters |
+|---|---|---|
+| OTA DC sweep | bench/channel_ota.sp | leak = (Cs + Cref) / (A Cint) |
+| comparator staircase, 5 mV steps | bench/channel_comparator.sp | threshold_up, threshold_down |
+| 0.05% sensor step at 1.0 ms, and the same run without it, 51 ms | bench/channel_preamp.sp | isens_a, isens_b, preamp_gain, highpass_hz, leg_lag, preamp_offset |
+| modulator at a quarter of full scale, 8 clock periods | bench/channel_modulator.sp | input_gain, pulse_step |
+
+The measurements are in measure/model_runs.py. The reruns took 110 s of wall time at tt on a loaded machine (bench/channel.py run by hand with the corner's header and netlist and the channel cut to 0.02 ms), against a budget of 3 minutes. The bench then runs the model with noise off and prints count, idd_ua and valid_ms from the transistors, and model_count and model_error_pct (the difference in percent of the transistor count), with the parameters. It exits non-zero when a run or a measurement fails or a parameter is missing. `python3 bench/channel.py --stop-ms 3` cuts the channel run short while working on the reruns, and then prints no channel figures.
+
+The long records use the model and the parameters the bench wrote at tt (model/parameters_tt.json, written by bench/channel.py in the run listed under Results). They are written to build/records:
+
+    make records-depth    # count against depth, 0.005% to 0.5%, at 40, 34 and 26 dB, noise off
+    make records-noise    # count spread for windows of 2 to 32 reference periods, 400 nV/rtHz, four seeds
+    make records-steps    # counts in 0.001% steps from 0.040% to 0.060%, noise off
 
 ## Set up and run
 
@@ -65,6 +87,7 @@ The project needs `signoff`, the tested sign-off command installed on the machin
     make flow                         # the counter through the kit's OpenROAD flow
     make layout-png                   # doc/preamp_core_layout.png from the drawn core
     make crossings                    # every block's short benches at the crossings of the ranges (outside CI)
+    make sim BENCH=channel CORNER=tt  # the whole channel with the model's block reruns (about an hour)
 
 There are two configurations. signoff/forlock.toml holds every row of the channel on the schematic, and signoff/preamp_core.toml holds the drawn preamp core: DRC, LVS, extraction and the rows gain_error, highpass_corner and input_noise on its extracted netlist, with the layout fault summing_node_via. CI (`.ci/run`) builds, runs `make test`, runs `signoff run` on both configurations side by side, prints the wall time of each bench run and then signoff/pending. The channel bench is the longest job of CI.
 
