@@ -21,13 +21,13 @@ Plan review
      - blocker
      - Two balanced sections a leg, gates and wells following their own midpoint through a source follower, so each device sees a quarter of the swing at constant Vsg. fc lowered to 0.7 Hz.
      - row thd at every corner
-     - met on the schematic at tt, slow and fast: 0.096, 0.108 and 0.075% at 308.6 to 310.8 mVpp (preamp_thd, signoff sim)
+     - met on the schematic at tt, slow and fast: 0.096, 0.108 and 0.075% at 310.1, 310.8 and 308.6 mVpp (preamp_thd, CI run of commit 0951c5a, 2026-12-22)
    * - 2
      - Input noise. The sensor sources were budgeted as thermal noise only. Their rppd and PMOS flicker noise take the total to 560 to 610 nV/rtHz at the fast corner.
      - blocker
      - About 80 kOhm of rppd 5 um wide and source PMOS of 3000 um2 each, OTA pair of about 2500 um2, both flicker lines and the noise gain of 1.45 in the budget.
      - row input_noise
-     - met on the schematic: 315, 290 and 365 nV/rtHz at tt, slow and fast (preamp_noise, signoff sim)
+     - met at tt, slow and fast: 313.7, 288.5 and 363.1 nV/rtHz on the schematic, and 328.7, 300.6 and 392.8 nV/rtHz on the extracted core (preamp_noise, CI run of commit 0951c5a, 2026-12-22)
    * - 3
      - Model agreement. A model that turns 0.05% into volts at a nominal 10 uA misses the corner spread of the sensor current (+26% at fast), so the model count is 26% low.
      - blocker
@@ -77,7 +77,7 @@ Second review
      - major
      - At each synchronised reference edge the integrator reverses Cint instead of shorting it, between the last pulse counted with the old sign and the first counted with the new one. The residue then carries over with the right sign and only the two end residues reach the count. The counter drives a level (chop) that toggles at each synchronised edge, and the phase generator moves it to the Cint switches inside p1.
      - channel bench, counter_tb
-     - built in the counter, phase generator and integrator; the channel counts 50, 52 and 53 at tt, slow and fast (schematic, signoff sim). The dead zone itself is not yet shown gone by a run, which needs the model
+     - built in the counter, phase generator and integrator. The model's record of counts in 0.001% steps from 0.040% to 0.060% (`make records-steps`, model with the tt parameters of the channel bench) moves one count a step, so no dead zone shows; the transistors have not run that sweep
    * - S2
      - Reset released while ref is high. A synchroniser reset to 0 shows a rise that never happened, so the first window is 160 ms instead of 200 ms and the count is 20% low with valid asserted.
      - major
@@ -89,7 +89,7 @@ Second review
      - major
      - Extra compensation is switched in while init is high.
      - preamp_loop prints a margin for each gain with init high as well
-     - partly: preamp_loop prints init-high margins of 56.7 and 57.8 degrees at tt (40 and 34 dB) and 51.5 to 53.4 at fast; 26 dB at tt and every setting at slow find no operating point, and no power-up bench releases init at every gain
+     - partly: preamp_init releases init at every gain and corner (overshoot at most 0.085%, settled within 105.3 us); preamp_loop prints the init-high margin at 40 dB only: 56.8, 62.5 and 51.5 degrees at tt, slow and fast (CI run of commit 0951c5a, 2026-12-22); at 34 and 26 dB the probed circuit with init high finds no working operating point (signoff/pending, init_power_up)
    * - S4
      - A bias block that never starts passes bias_startup, because the end of the run is taken as final.
      - major
@@ -101,7 +101,7 @@ Second review
      - major
      - gain_error_db and model_error_pct are absolute values.
      - tests of the gain measurement with an error of -1 dB
-     - fixed for gain_error_db (tests/test_preamp_measure.py reads a gain 1 dB low as 1.0); model_error_pct comes with the model
+     - fixed: tests/test_preamp_measure.py reads a gain 1 dB low as 1.0, and model_error_pct is the absolute difference in percent of the transistor count (bench/channel.py)
 
 Review of the first landing
 ---------------------------
@@ -135,7 +135,7 @@ The landed design was read and run again at tt and slow. These cases came out of
      - blocker
      - The small-signal benches carry the operating-point aid of bench/preamp_op_aid.inc (1e18 H from each summing node to its unit-1 plate), which the transient benches no longer include. An operating point from a power-up transient is the next step.
      - the five small-signal benches at every corner
-     - partly: input_noise and integrator_stability are met at tt, slow and fast; preamp_loop prints at tt and fast but finds no operating point at slow; preamp_cmfb prints 15.3, 18.5 and 11.9 degrees, a circuit miss (signoff/pending); common_mode needs its mismatch samples
+     - fixed: every small-signal bench takes its op from a power-up transient and prints at tt, slow and fast: preamp_loop 93.2 to 105.8, preamp_cmfb 74.4, 78.8 and 66.1, integrator_loop 92.3, 93.2 and 91.7 degrees (CI run of commit 0951c5a, 2026-12-22); the init-high cases of preamp_loop at 34 and 26 dB stay open (S3)
    * - L4
      - Run labels. Figures were credited to a faster ngspice build. The machine has one ngspice, and run times differ only by load.
      - major
@@ -147,7 +147,7 @@ The landed design was read and run again at tt and slow. These cases came out of
      - major
      - With the grouped legs, and a short rppd between each summing node and its legs, the step response decays cleanly. The bench takes about 90 s of CPU a corner.
      - rows gain_error, highpass_corner, gain_error_mismatch
-     - fixed at tt, slow and fast on the schematic (fc 0.71 to 0.74 Hz); the mismatch samples are recorded in the README
+     - fixed: AC bench, about 20 s a corner; gain_error at most 0.100 dB and fc 0.708 to 0.743 Hz at tt, slow and fast on the schematic, and 0.126 dB on the extracted core (CI run of commit 0951c5a, 2026-12-22)
    * - L6
      - Leg netlist. One leg section was written out twenty times by hand.
      - minor
@@ -159,7 +159,7 @@ The landed design was read and run again at tt and slow. These cases came out of
      - major
      - A saturated replica of 110 units in a loop with an error amplifier, and init resets every inner leg node to its plate.
      - power-up transients of the preamplifier (doc/notes/preamp-replica-settling.md, doc/notes/preamp-leg-midpoint.md)
-     - partly: vgs settles within 1% in 165 to 172 us at tt and slow but 677 us at fast, and at 1 ms the inner nodes still sit up to 26 mV (slow) and 47 mV (fast) from their summing node, because vcm still rises after init falls; no row holds it yet
+     - partly: rows leg_bias_settled (met, vgs within 0.034% when the window opens at every corner) and leg_midpoint_settled (missed: 23.9, 25.4 and 52.9 mV against 5 mV at tt, slow and fast, CI run of commit 0951c5a, 2026-12-22, signoff/pending)
    * - L8
      - THD stimulus. At slow the output swing was 294 mVpp, not 300.
      - minor
@@ -183,7 +183,7 @@ The landed design was read and run again at tt and slow. These cases came out of
      - minor
      - tanh in the plan; leakage into each summing node kept well under Ix.
      - thd at every corner; a leakage bench at fast
-     - partly: thd is met at every corner; no bench prints the leg DC current yet (signoff/pending)
+     - fixed: thd is met at every corner, and leg_leakage prints at most 19.1, 18.1 and 14.9 fA at tt, slow and fast against 20 fA (CI run of commit 0951c5a, 2026-12-22)
 
 Review of the revised blocks
 ----------------------------
@@ -205,7 +205,7 @@ The changes that the revised blocks brought to the plan (the leg-bias loop, the 
      - major
      - Preset the drain node near its working level and clamp it, give vgs an active pull-down, judge settling on the replica current, and hold init until it has settled.
      - a row on vgs and the leg midpoints when the window opens, at every corner
-     - open: vgs is within 1% from 677 us at fast (doc/notes/preamp-replica-settling.md)
+     - partly: vgs is within 0.034% of its final value when the window opens at every corner (leg_bias_settled, CI run of commit 0951c5a, 2026-12-22), but the leg midpoints miss their row (L7)
    * - V2
      - Ten leg-follower sinks for twelve followers.
      - minor
@@ -223,7 +223,7 @@ The changes that the revised blocks brought to the plan (the leg-bias loop, the 
      - major
      - Wider pull-downs or longer loads, and the crossing run once.
      - the crossing run of the phase generator alone
-     - shown by a run: the shifters flipped in the block alone at ss, 0 C, avdd 3.6 V, dvdd 1.08 V, and at ff, 70 C, avdd 3.0 V, dvdd 1.08 V (schematic, doc/notes/phase-generator-gate-delays.md); no margin figure is printed yet
+     - shown by runs: the shifters flipped in the block alone at ss, 0 C, avdd 3.6 V, dvdd 1.08 V, and at ff, 70 C, avdd 3.0 V, dvdd 1.08 V (schematic, doc/notes/phase-generator-gate-delays.md), and the modulator met its row at the crossings shifter_ss and shifter_ff with dvdd 1.08 V and avdd 3.6 V (inl 0.0051 and 0.0042%, doc/crossings.md); no margin figure is printed
    * - V5
      - CPU time. 700 to 1,000 points a clock period at about 12 ms a point and 457 MOS give 57 to 82 minutes a corner and more at slow, against 25 (35 at slow) in the budget.
      - major
@@ -235,7 +235,7 @@ The changes that the revised blocks brought to the plan (the leg-bias loop, the 
      - major
      - Find the node whose iterate turns into nan and mend it; show a chop toggle at slow.
      - the channel runs, which toggle chop five times
-     - open: the nan's node is not found; chop leaves the counter through an sg13g2_buf_2 cell, not a straight ramp
+     - open: the node where the nan starts at clock edges is not found. At power-up in the ss_bcs crossing the nan first showed at the terminal of the bench's rppd source resistor on clk, and ideal source resistors removed that stop (doc/notes/modulator-ss-bcs-power-up.md); chop leaves the counter through an sg13g2_buf_2 cell
 
 Review of the corner and layout round
 -------------------------------------
@@ -263,13 +263,13 @@ The changes of the corner and layout round (the CMFB with a degenerated pair, th
      - major
      - The resets hold every inner node on its plate while init is high, and the project rows leg_leakage and leg_midpoint_settled print the DC current and the offset at every corner.
      - rows leg_leakage and leg_midpoint_settled
-     - partly: leg_leakage is met (at most 19.1 fA at tt), leg_midpoint_settled is missed (23.9 mV at tt, 50.1 mV at fast in an earlier run, signoff/pending)
+     - partly: leg_leakage is met (at most 19.1, 18.1 and 14.9 fA at tt, slow and fast), leg_midpoint_settled is missed (23.9, 25.4 and 52.9 mV, CI run of commit 0951c5a, 2026-12-22, signoff/pending)
    * - F3
      - CMFB correction range at 3.0 V, slow. The degenerated CMFB pair has less range, and the output common mode might not reach mid-supply.
      - minor
      - The degeneration is sized for the range at 3.0 V.
      - rows cmfb_stability and thd_swing at slow
-     - partly: cmfb_stability (78.5 degrees) and thd_swing (310.8 mVpp) are met at slow on the schematic; the range itself is not printed
+     - partly: cmfb_stability (78.8 degrees) and thd_swing (310.8 mVpp) are met at slow on the schematic (CI run of commit 0951c5a, 2026-12-22); the range itself is not printed
    * - F4
      - Holders on the gain decode's series stacks have no logic function.
      - minor
