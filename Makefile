@@ -54,8 +54,9 @@ crossings: build
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
 
 # The datasheet's plots, from the tt runs of preamp_ac (--samples 0), preamp_noise_sweep
-# and modulator left in build/signoff by signoff sim.
-plots:
+# and modulator left in build/signoff by signoff sim, and the count against depth
+# from the model's record and the channel counts of the last signoff run.
+plots: records-depth
 	$(PYTHON) doc/plots.py
 
 # Long records of the channel model, from the block parameters that the channel

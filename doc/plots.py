@@ -1,4 +1,5 @@
 import argparse
+import csv
 import datetime
 import os
 import sys
@@ -116,11 +117,71 @@ def plot_density(folder, output):
     save(figure, output)
 
 
+# COUNT AGAINST MODULATION DEPTH
+def depth_records(path):
+    """Model counts against depth for each gain setting, from model/records.py's count_vs_depth.csv."""
+    if not os.path.isfile(path):
+        raise wrdata.MeasureError(f"no model record {path}")
+    records = {}
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0][:3] != ["gain_db", "depth_pct", "count"]:
+        raise wrdata.MeasureError(f"{path}: not a count_vs_depth record")
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            gain, depth, count = float(row[0]), float(row[1]), float(row[2])
+        except (ValueError, IndexError):
+            raise wrdata.MeasureError(f"{path}:{number}: garbled line") from None
+        records.setdefault(gain, ([], []))
+        records[gain][0].append(depth)
+        records[gain][1].append(count)
+    if not records:
+        raise wrdata.MeasureError(f"{path}: no counts")
+    return {gain: (np.array(depths), np.array(counts)) for gain, (depths, counts) in records.items()}
+
+
+def channel_counts(path):
+    """Transistor counts of the whole channel by corner, from a signoff run's values.csv."""
+    if not os.path.isfile(path):
+        raise wrdata.MeasureError(f"no signoff values {path}")
+    counts = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") in ("count_typical", "count_corners"):
+                try:
+                    counts[row["where"]] = float(row["value"])
+                except (KeyError, TypeError, ValueError):
+                    raise wrdata.MeasureError(f"{path}: garbled count row") from None
+    if not counts:
+        raise wrdata.MeasureError(f"{path}: no channel count")
+    return counts
+
+
+def plot_depth(build, output):
+    records = depth_records(os.path.join(build, "build/records/count_vs_depth.csv"))
+    values = os.path.join(build, "build/signoff/forlock/spec/values.csv")
+    counts = channel_counts(values)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for gain in sorted(records, reverse=True):
+        depths, model_counts = records[gain]
+        axes.loglog(depths, np.maximum(model_counts, 0.5), label=f"model, {gain:.0f} dB")
+    for corner, count in sorted(counts.items()):
+        axes.loglog([0.05], [count], "o", label=f"transistors, 40 dB, {corner}")
+    axes.set_xlabel("Modulation depth (%)")
+    axes.set_ylabel("Count over two reference periods")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    when = datetime.datetime.fromtimestamp(os.path.getmtime(values), datetime.timezone.utc)
+    axes.set_title(f"model (tt parameters), channel signoff run, schematic, {when:%Y-%m-%d}", fontsize=9)
+    save(figure, output)
+
+
 # MAIN
 PLOTS = {
     "gain": (plot_gain, "preamp_ac", "preamp_gain.png"),
     "noise": (plot_noise, "preamp_noise_sweep", "preamp_noise.png"),
     "density": (plot_density, "modulator", "modulator_density.png"),
+    "depth": (plot_depth, None, "count_depth.png"),
 }
 
 
@@ -135,7 +196,8 @@ def main(argv=None):
         parser.error(f"no plot {unknown[0]}")
     for name in args.plots or PLOTS:
         draw, bench, png = PLOTS[name]
-        draw(os.path.join(args.build, BUILD.format(bench=bench)), os.path.join(args.out, png))
+        source = args.build if bench is None else os.path.join(args.build, BUILD.format(bench=bench))
+        draw(source, os.path.join(args.out, png))
         print(f"{name}: {os.path.join(args.out, png)}")
 
 

@@ -64,3 +64,37 @@ class PlotInputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DepthInputs(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def path(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_records_by_gain(self):
+        path = self.path("depth.csv", "gain_db,depth_pct,count,scaled_from_0.05pct\n40,0.05,52,52\n40,0.1,104,104\n26,0.05,10,10\n")
+        records = plots.depth_records(path)
+        self.assertEqual(sorted(records), [26.0, 40.0])
+        self.assertEqual(list(records[40.0][1]), [52.0, 104.0])
+        self.assertEqual(list(records[40.0][0]), [0.05, 0.1])
+
+    def test_counts_by_corner(self):
+        path = self.path("values.csv", "row,where,value,unit,netlist\ncount_typical,tt,52,,schematic\ncount_corners,slow,-49,,schematic\ngain_error,tt,0.05,dB,schematic\n")
+        self.assertEqual(plots.channel_counts(path), {"tt": 52.0, "slow": -49.0})
+
+    def test_garbled_or_missing_fails(self):
+        garbled = self.path("depth.csv", "gain_db,depth_pct,count\n40,0.05,many\n")
+        with self.assertRaises(wrdata.MeasureError):
+            plots.depth_records(garbled)
+        with self.assertRaises(wrdata.MeasureError):
+            plots.depth_records(os.path.join(self.folder.name, "none.csv"))
+        no_count = self.path("values.csv", "row,where,value,unit,netlist\ngain_error,tt,0.05,dB,schematic\n")
+        with self.assertRaises(wrdata.MeasureError):
+            plots.channel_counts(no_count)
