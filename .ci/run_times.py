@@ -8,9 +8,10 @@ import sys
 
 def main():
     rows = []
-    for command in sorted(glob.glob("build/signoff/*/spec/*/*/run.log.cmd")):
+    commands = glob.glob("build/signoff/*/spec/*/*/run.log.cmd") + glob.glob("build/signoff/*/spec/*/*/command.log.cmd")
+    for command in sorted(commands):
         folder = os.path.dirname(command)
-        log = os.path.join(folder, "run.log")
+        log = command[:-len(".cmd")]
         parts = folder.split(os.sep)
         config, bench, corner = parts[2], parts[4], parts[5]
         if not os.path.isfile(log):

@@ -29,31 +29,65 @@ At each synchronised reference edge the counter toggles chop, and the integrator
 Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/forlock.toml BENCH --corner C` on this machine on 2026-12-22, one ngspice run a core with up to eight runs sharing the machine. None of them is a sign-off. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason.
 
 <!-- results table: begin -->
-| Row | Bench figure | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| gain_error | preamp_ac.gain_error_db (40, 34, 26 dB) | at most 0.3 dB | 0.053, 0.021, 0.032 | 0.032, 0.010, 0.025 | 0.101, 0.047, 0.045 |
-| gain_error_mismatch | preamp_ac.gain_error_db, 8 samples at tt | at most 0.3 dB | 0.019 to 0.088 (24 values) | | |
-| highpass_corner | preamp_ac.fc_hz (40, 34, 26 dB) | 0.3 to 3 Hz | 0.739, 0.742, 0.738 | 0.724, 0.726, 0.723 | 0.712, 0.717, 0.708 |
-| input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | 315 | 290 | 365 |
-| thd | preamp_thd.thd_pct | at most 0.3% | 0.096 | 0.108 | 0.075 |
-| thd_swing (project) | preamp_thd.swing_mvpp | at least 300 mVpp | 310.1 | 310.8 | 308.6 |
-| preamp_stability | preamp_loop.pm_deg (40, 34, 26 dB) | at least 45 deg | 93.4, 96.1, 104.3 | no figure | 93.2, 95.4, 102.3 |
-| cmfb_stability | preamp_cmfb.pm_deg | at least 45 deg | 15.3 | 18.5 | 11.9 |
-| integrator_stability | integrator_loop.pm_deg | at least 45 deg | 92.5 | 93.3 | 91.9 |
-| modulator_linearity | modulator.inl_pct | at most 1% | 0.66 | 1.65 | 1.06 |
-| bias_startup | bias_startup.settle_us | at most 200 us | 71.8 | 76.1 | 69.1 |
-| sensor_current_a, _b (project) | bias_startup.isens_a_ua, isens_b_ua | 8 to 12 uA | 10.04 | 9.35 | 10.85 |
-| count_typical, count_corners | channel.count | 35 to 65 at tt, 25 to 80 | 50 | 52 | 53 |
-| supply_current | channel.idd_ua | at most 150 uA at tt | 71.8 | 62.2 | 85.1 |
-| model_agreement | channel.model_error_pct (count 52, model 51) | at most 5% | 1.92 | | |
-| counter_bench, counter_bench_checks | counter_tb.failures, counter_tb.checks | 0, at least 1000 | 0, 45426 | | |
-| counter_reset | counter_reset.unknown_bits | 0 | 0 | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | counter_flow.setup_slack_ns, hold_slack_ns, violations | at least 0 ns, at least 0 ns, 0 | 249797.7, 0.1248, 0 | | |
+
+Channel (signoff/forlock.toml):
+
+| Row | Figure | Limit | tt | slow | fast | Netlist |
+|---|---|---|---|---|---|---|
+| gain_error | preamp_ac.gain_error_db | at most 0.3 dB | 0.02 to 0.0519 | 0.00875 to 0.0308 | 0.0448 to 0.0997 | schematic |
+| gain_error_mismatch | preamp_ac.gain_error_db | at most 0.3 dB, 8 mismatch samples | 0.00695 to 0.0603 | no figure | no figure | schematic |
+| highpass_corner | preamp_ac.fc_hz | 0.3 to 3 Hz | 0.739 to 0.743 | 0.724 to 0.727 | 0.708 to 0.717 | schematic |
+| input_noise | preamp_noise.noise_nv | at most 400 nV/rtHz | 314 | 289 | 363 | schematic |
+| thd | preamp_thd.thd_pct | at most 0.3% | 0.096 | 0.108 | 0.0746 | schematic |
+| preamp_stability | preamp_loop.pm_deg | at least 45 deg | 93.4 to 104 | 93.5 to 106 | 93.2 to 102 | schematic |
+| cmfb_stability | preamp_cmfb.pm_deg | at least 45 deg | 74.4 | 78.8 | 66.1 | schematic |
+| modulator_linearity | modulator.inl_pct | at most 1% | 0.00295 | 0.0163 | 0.00406 | schematic |
+| integrator_stability | integrator_loop.pm_deg | at least 45 deg | 92.3 | 93.2 | 91.7 | schematic |
+| bias_startup | bias_startup.settle_us | at most 200 us | 73.6 | 78.2 | 70.5 | schematic |
+| count_typical | channel.count | 35 to 65 | 53 |  |  | schematic |
+| count_corners | channel.count | 25 to 80 | 53 | 52 | 53 | schematic |
+| model_agreement | channel.model_error_pct | at most 5% | 5.66 | 0 | 7.55 | schematic |
+| supply_current | channel.idd_ua | at most 150 uA | 74.7 |  |  | schematic |
+| common_rejection (stretch) | common_mode.rejection_db | at least 60 dB, 8 mismatch samples | 67.5 to 83.7 | no figure | no figure | schematic |
+| counter_bench | counter_tb.failures | at most 0 | 0 |  |  | configured |
+| counter_bench_checks | counter_tb.checks | at least 1000 | 45426 |  |  | configured |
+| counter_reset | counter_reset.unknown_bits | at most 0 | 0 |  |  | configured |
+| flow_setup_slack | counter_flow.setup_slack_ns | at least 0 ns | 249798 |  |  | configured |
+| flow_hold_slack | counter_flow.hold_slack_ns | at least 0 ns | 0.125 |  |  | configured |
+| flow_violations | counter_flow.violations | at most 0 | 0 |  |  | configured |
+| thd_swing (project) | preamp_thd.swing_mvpp | at least 300 mVpp | 310 | 311 | 309 | schematic |
+| leg_bias_settled (project) | leg_settling.vgs_error_pct | at most 1% | 1.66e-06 to 5.98e-06 | 3.48e-07 to 3.1e-06 | 0.0299 to 0.0331 | schematic |
+| leg_midpoint_settled (project) | leg_settling.leg_offset_mv | at most 5 mV | 2.31 to 23.9 | 8.32 to 25.4 | 46.1 to 52.9 | schematic |
+| leg_leakage (project) | leg_leakage.leak_fa | at most 20 fA | 15.5 to 19.1 | 16.9 to 18.1 | 4.26 to 14.9 | schematic |
+| init_release_overshoot (project) | preamp_init.overshoot_pct | at most 10% | 0.00318 to 0.0328 | 0.0137 to 0.0853 | 0.00126 to 0.00949 | schematic |
+| init_release_settling (project) | preamp_init.settle_us | at most 200 us | 24.6 to 99.5 | 26.3 to 105 | 23.4 to 96.7 | schematic |
+| sensor_current_a (project) | bias_startup.isens_a_ua | 8 to 12 uA | 10 | 9.35 | 10.8 | schematic |
+| sensor_current_b (project) | bias_startup.isens_b_ua | 8 to 12 uA | 10 | 9.35 | 10.8 | schematic |
+
+Drawn preamp core (signoff/preamp_core.toml):
+
+| Row | Figure | Limit | tt | slow | fast | Netlist |
+|---|---|---|---|---|---|---|
+| gain_error | preamp_ac.gain_error_db | at most 0.3 dB | 0.0258 to 0.0831 | 0.0176 to 0.0644 | 0.0476 to 0.126 | extracted |
+| highpass_corner (project) | preamp_ac.fc_hz | 0.3 to 3 Hz | 0.74 to 0.744 | 0.718 to 0.72 | 0.758 to 0.769 | extracted |
+| input_noise (project) | preamp_noise.noise_nv | at most 400 nV/rtHz | 329 | 301 | 393 | extracted |
+
+Generated by doc/results_table.py from:
+
+- /tmp/clean/build/signoff/forlock/spec/values.csv (CI (.ci/run) on a clean clone of commit 0951c5a, 2026-12-22, signoff run signoff/forlock.toml and signoff run signoff/preamp_core.toml)
+- /tmp/clean/build/signoff/preamp_core/spec/values.csv (CI (.ci/run) on a clean clone of commit 0951c5a, 2026-12-22, signoff run signoff/forlock.toml and signoff run signoff/preamp_core.toml)
+
+Netlist names the circuit behind each figure: schematic, extracted (the drawn core's layout), model, or configured (a command bench that brings its own design, such as the counter's Icarus benches). A range gives the least and greatest of several figures (gain settings or mismatch samples). A blank cell is a corner that the row does not cover. The verdicts are signoff's, and signoff/pending lists every row that is not met.
+
+Both configurations ran in full in that CI run: signoff/forlock.toml ended SIGNOFF OPEN, with model_agreement (missed at tt and fast) and leg_midpoint_settled (missed at every corner) on signoff/pending, and signoff/preamp_core.toml ended SIGNOFF PASS. signoff draws the 8 mismatch samples of gain_error_mismatch and of the stretch row common_rejection at tt only, so their slow and fast cells hold no figure. The counter's flow rows come from its routed layout, timed at the flow's own slow and fast Liberty corners, and stand under tt, where the rows sit.
+
 <!-- results table: end -->
 
-The table above is written by doc/results_table.py from the values that a `signoff run` leaves; the run it comes from is named under it. Rows that are not met, or that CI cannot run, are listed in signoff/pending with their reason. The channel bench with the model ran in full at tt before CI (`signoff sim`, schematic, 2026-12-22): count 52, idd_ua 74.66, valid_ms 202.25, model count 51, model_error_pct 1.92, with 94 s of CPU for the block reruns. The remaining count of difference comes from a preamplifier offset at the init release that the reruns do not show (doc/notes/model-init-offset.md).
+The table above is written by doc/results_table.py from the values that a `signoff run` leaves, and the run it comes from is named under it. Rows that are not met are listed in signoff/pending with their reason.
 
-Run times on one core, as CPU time under the shared load: preamp_ac about 90 s a corner, preamp_thd about 20 s, preamp_noise a few seconds, preamp_loop 4 to 5 minutes, modulator about 21 minutes, channel about 58 minutes (valid at 202.25 ms in the 205 ms run, at every corner).
+In that CI run the channel counted 53, 52 and 53 at tt, slow and fast, and the model 50, 52 and 49 from the same runs' block reruns, so model_agreement is missed at tt (5.66%) and fast (7.55%). One run of the channel bench before CA went back to one plate counted 52 at tt against the model's 51 (1.92%, `signoff sim`, schematic, 2026-12-22). The preamplifier's offset at the init release, which the reruns do not show, is worth about one count at tt (doc/notes/model-init-offset.md).
+
+Wall times in that CI run, one ngspice thread a run, both configurations side by side on 8 cores: channel 58.7, 59.2 and 60.2 minutes at tt, slow and fast (the model's block reruns inside it ended within 2 minutes of its start), modulator 23.1 to 23.6 minutes, preamp_loop 2.0 to 2.3 minutes, the counter's flow 1.6 minutes, and every other bench run under 2 minutes. The whole CI run took about 65 minutes.
 
 ## Channel model
 
