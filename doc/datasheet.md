@@ -150,7 +150,7 @@ Both configurations ran in full in that CI run: signoff/forlock.toml ended SIGNO
 
 ## Plots
 
-All plots are drawn by doc/plots.py (`make plots`) from the tt runs of `signoff sim` left in build/signoff. They show the schematic. Each title names the bench, the corner and the date of its run.
+All plots are drawn by doc/plots.py (`make plots`). The first three come from the tt runs of `signoff sim` left in build/signoff and show the schematic, and each title names the bench, the corner and the date of its run. The count against depth comes from the channel model and the CI run's transistor counts, as its caption says.
 
 ![Preamplifier gain](preamp_gain.png)
 
