@@ -69,8 +69,13 @@ records: records-depth records-noise records-steps
 records-depth:
 	$(PYTHON) -m model.records depth $(PARAMETERS) --folder $(RECORDS)
 
+# The noise record takes the preamp's input noise density at 10 Hz from its .noise
+# bench at tt.
+NOISE_RUN := build/signoff/records-noise
+
 records-noise:
-	$(PYTHON) -m model.records noise $(PARAMETERS) --folder $(RECORDS)
+	signoff sim $(CONFIG) preamp_noise --corner tt --samples 0 --out $(NOISE_RUN)
+	$(PYTHON) -m model.records noise $(PARAMETERS) --folder $(RECORDS) --noise-values $(NOISE_RUN)/spec/values.csv
 
 records-steps:
 	$(PYTHON) -m model.records steps $(PARAMETERS) --folder $(RECORDS)

@@ -115,6 +115,12 @@ def write_decks(folder, stop_ms=None):
         decks[name] = deck("bench/channel_preamp.sp", folder, f"{name}.sp",
                            [("wrdata preamp.txt", f"wrdata {name}.txt"), ("* SUPPLY AND BIAS", f".param depth={depth}\n\n* SUPPLY AND BIAS")])
 
+    # the channel's clk and rst_n up to its sensor step at 1.0 ms
+    with open(os.path.join(folder, "init_clock.inc"), "w") as handle:
+        handle.write(clock_sources.pwl("Vclk", "clk_source", clock_sources.square(0.25e-3, 0.25e-3, 1.0e-3), "{dvdd}"))
+        handle.write(clock_sources.pwl("Vrst", "rst_source", [(0.5e-3, True)], "{dvdd}"))
+    decks["init"] = deck("bench/channel_init.sp", folder, "init.sp")
+
     with open(os.path.join(folder, "modulator_clock.inc"), "w") as handle:
         handle.write(clock_sources.pwl("Vclk", "clk_s", clock_sources.square(252.5e-6, 250e-6, 4.2525e-3), "{dvdd}"))
         handle.write(clock_sources.pwl("Vrst", "rst_s", [(100e-6, True)], "{dvdd}"))
@@ -139,6 +145,7 @@ def parameters(folder):
     found = {"avdd": float(os.environ["SIGNOFF_VDD"]), "temp_c": float(os.environ["SIGNOFF_TEMP"])}
     preamp = model_runs.preamp_step(read("preamp_step"), read("preamp_still"))
     found.update({name: preamp[name] for name in ("isens_a", "isens_b", "preamp_gain", "highpass_hz", "leg_lag", "preamp_offset")})
+    found["init_offset"] = model_runs.init_offset(read("init"))
     gain = model_runs.ota_gain(read("ota"))
     found["leak"] = (CS_UNITS + CREF_UNITS) / (gain * CINT_UNITS)
     found.update(model_runs.modulator_steps(read("modulator"), found["leak"]))
@@ -158,7 +165,7 @@ def main():
     # The channel runs for most of an hour, so the short reruns go meanwhile, one at a time.
     channel_run = start(decks["channel"], folder)
     try:
-        for name in ("ota", "comparator", "preamp_step", "preamp_still", "modulator"):
+        for name in ("ota", "comparator", "init", "preamp_step", "preamp_still", "modulator"):
             simulate(decks[name], folder)
         found, gain, trips = parameters(folder)
         # only the reruns have been waited for so far
@@ -190,6 +197,7 @@ def main():
     wrdata.report("preamp_gain", found["preamp_gain"])
     wrdata.report("highpass_hz", found["highpass_hz"])
     wrdata.report("leg_lag_ms", found["leg_lag"] * 1e3)
+    wrdata.report("init_offset_mv", found["init_offset"] * 1e3)
     wrdata.report("ota_gain_db", 20 * math.log10(gain))
     for name in ("input_gain", "pulse_step", "threshold_up", "threshold_down"):
         wrdata.report(name, found[name])

@@ -125,6 +125,24 @@ def preamp_step(stepped, still):
     }
 
 
+INIT_READ_S = 0.1e-3     # the init-release level is read over the last 0.1 ms before the step
+
+
+def init_offset(run):
+    """Differential preamp output settled after the init release, with the integrator sampling it.
+
+    run is the rerun of the channel's first millisecond with the preamp loaded by
+    the integrator's Cs; its output is read over the 0.1 ms before the channel's
+    sensor step at STEP_AT_S.
+    """
+    if "time" not in run or "output" not in run:
+        raise MeasureError("init rerun lacks time or output")
+    time = run["time"]
+    if time[-1] < STEP_AT_S - GUARD_S:
+        raise MeasureError(f"init rerun ends at {time[-1] * 1e3:.4g} ms, before the sensor step")
+    return _level(time, run["output"], STEP_AT_S - INIT_READ_S, STEP_AT_S - GUARD_S)
+
+
 def crossings(time, clock, rising=True):
     """Times at which clock passes its mid level, upward or downward."""
     time = np.asarray(time, dtype=float)

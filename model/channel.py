@@ -29,6 +29,7 @@ PARAMETERS = {
     "highpass_hz": "high-pass corner, Hz",
     "leg_lag": "lag of the legs' return behind the output, s",
     "preamp_offset": "differential output at rest, V",
+    "init_offset": "differential output settled after init falls, with the integrator sampling, V",
     "input_gain": "vint step for 1 V differential input, V/V",
     "pulse_step": "vint step of one pulse, V",
     "leak": "share of the vint residue lost each clock",
@@ -88,9 +89,10 @@ class Preamp:
         self.compressive = False
         self.transitions = {}
 
-    def start(self, level, swing):
+    def start(self, level, swing, released=0.0):
+        """Init falls with the input at level; the output starts released away from its rest."""
         self.held = level
-        self.output = 0.0
+        self.output = released
         self.rate = 0.0
         self.compressive = swing > 0.1 * self.scale
 
@@ -209,8 +211,12 @@ def run(parameters, depth=0.0005, gain_db=40, phase_s=0.0, noise=False, seed=1,
         return values["isens_a"] * SENSOR_OHM * modulated - values["isens_b"] * SENSOR_OHM
 
     # POWER-UP
-    # The bridge's own difference sits on CA when init falls, so the preamp rests at its offset.
-    preamp.start(bridge(0.0), gain * values["isens_a"] * SENSOR_OHM * depth)
+    # The bridge's own difference sits on CA when init falls. The release leaves the
+    # output at init_offset, because Cs hangs on one output then, and the legs
+    # return it to the rest offset with the high-pass. The rerun is at 40 dB only;
+    # at the other settings the same charge is taken on the larger CB.
+    released = (values["init_offset"] - values["preamp_offset"]) * GAIN_RATIOS[gain_db] / GAIN_RATIOS[40]
+    preamp.start(bridge(0.0), gain * values["isens_a"] * SENSOR_OHM * depth, released)
     vint = 0.0
     decision = (0, 0)
     chop_seen = 0

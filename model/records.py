@@ -29,6 +29,25 @@ def depth_sweep(parameters, folder):
     write(os.path.join(folder, "count_vs_depth.csv"), ["gain_db", "depth_pct", "count", "scaled_from_0.05pct"], rows)
 
 
+def noise_density(path, corner="tt"):
+    """Input noise density in nV/rtHz at corner, from the values.csv of a preamp_noise run."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle)
+                    if row.get("row") == "input_noise" and row.get("where") == corner]
+    except OSError as error:
+        raise channel.ModelError(f"{path}: {error}") from None
+    if len(rows) != 1:
+        raise channel.ModelError(f"{path} holds {len(rows)} input_noise rows at {corner}, not one")
+    try:
+        value = float(rows[0]["value"])
+    except (TypeError, ValueError):
+        raise channel.ModelError(f"{path}: input_noise at {corner} is not a number: {rows[0]['value']!r}") from None
+    if rows[0].get("unit") != "nV/rtHz" or not 0 < value < 1e4:
+        raise channel.ModelError(f"{path}: input_noise at {corner} is {value} {rows[0].get('unit')}")
+    return value
+
+
 def window_noise(parameters, folder, noise_nv, seeds):
     """Spread of the count with preamp noise on, for windows of 2 to 32 reference periods."""
     noisy = dict(parameters, noise_nv=noise_nv)
@@ -58,7 +77,7 @@ def main(argv=None):
     parser.add_argument("record", choices=["depth", "noise", "steps"])
     parser.add_argument("parameters", help="JSON file of block parameters from the channel bench")
     parser.add_argument("--folder", default="build/records")
-    parser.add_argument("--noise-nv", type=float, default=400.0, help="preamp input noise density")
+    parser.add_argument("--noise-values", help="values.csv of a preamp_noise run, for the noise density at tt")
     parser.add_argument("--seeds", type=int, default=4)
     args = parser.parse_args(argv)
     try:
@@ -66,7 +85,11 @@ def main(argv=None):
         if args.record == "depth":
             depth_sweep(parameters, args.folder)
         elif args.record == "noise":
-            window_noise(parameters, args.folder, args.noise_nv, args.seeds)
+            if not args.noise_values:
+                raise channel.ModelError("the noise record needs --noise-values")
+            noise_nv = noise_density(args.noise_values)
+            print(f"input noise {noise_nv:.4g} nV/rtHz from {args.noise_values}")
+            window_noise(parameters, args.folder, noise_nv, args.seeds)
         else:
             fine_steps(parameters, args.folder)
     except channel.ModelError as error:

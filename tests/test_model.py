@@ -19,6 +19,7 @@ IDEAL = {
     "highpass_hz": 0.0,
     "leg_lag": 0.0,
     "preamp_offset": 0.0,
+    "init_offset": 0.0,
     "input_gain": 5 / 3,
     "pulse_step": 2 * 0.15 * 3.3 / 3,
     "leak": 0.0,
@@ -48,6 +49,23 @@ class Model(unittest.TestCase):
         parameters = dict(IDEAL, highpass_hz=0.7, pulse_step=0.33)
         count = channel.run(parameters)["counts"][0]
         self.assertLessEqual(abs(count - 51.0), 1.5)
+
+    def test_init_release_offset(self):
+        # An output released 50 mV above its rest decays with tau = 0.227 s, so the four
+        # half periods start at 50, 40.1, 32.2 and 25.9 mV and keep 0.898 of it each:
+        # 100 x 0.898 x (50 - 40.1 + 32.2 - 25.9) / 198 mV = 7.3 counts more.
+        base = dict(IDEAL, highpass_hz=0.7, pulse_step=0.33)
+        plain = channel.run(base)["counts"][0]
+        raised = channel.run(dict(base, init_offset=0.05))["counts"][0]
+        lowered = channel.run(dict(base, init_offset=-0.05))["counts"][0]
+        self.assertLessEqual(abs(raised - plain - 7.3), 1.5)
+        self.assertLessEqual(abs(plain - lowered - 7.3), 1.5)
+
+    def test_offset_at_rest_from_release_counts_nothing(self):
+        # released at the rest offset, the output holds a constant, which the lock-in rejects
+        base = dict(IDEAL, highpass_hz=0.7, pulse_step=0.33)
+        held = channel.run(dict(base, init_offset=0.02, preamp_offset=0.02))["counts"][0]
+        self.assertLessEqual(abs(held - channel.run(base)["counts"][0]), 1)
 
     def test_count_doubles_with_depth(self):
         single = channel.run(IDEAL, depth=0.0005)["counts"][0]

@@ -123,6 +123,37 @@ class PreampStep(unittest.TestCase):
             model_runs.preamp_step(stepped, still)
 
 
+def init_run(level=6.9e-3, stop=1.0e-3):
+    """The init rerun: zero while init is high, then the released level settling in 30 us."""
+    time = np.arange(0, stop + 0.5e-6, 1e-6)
+    output = np.where(time > 0.4e-3, level * (1 - np.exp(-(time - 0.4e-3) / 30e-6)), 0.0)
+    return {"time": time, "output": output}
+
+
+class InitOffset(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(model_runs.init_offset(init_run()), 6.9e-3, places=7)
+
+    def test_negative_level(self):
+        self.assertAlmostEqual(model_runs.init_offset(init_run(level=-3.2e-3)), -3.2e-3, places=7)
+
+    def test_reads_before_the_step(self):
+        # a step after 1.0 ms is not the release's offset
+        run = init_run(stop=1.5e-3)
+        run["output"] = np.where(run["time"] >= model_runs.STEP_AT_S, 0.05, run["output"])
+        self.assertAlmostEqual(model_runs.init_offset(run), 6.9e-3, places=7)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(wrdata.MeasureError):
+            model_runs.init_offset(init_run(stop=0.8e-3))
+
+    def test_missing_vector_fails(self):
+        run = init_run()
+        del run["output"]
+        with self.assertRaises(wrdata.MeasureError):
+            model_runs.init_offset(run)
+
+
 class ModulatorSteps(unittest.TestCase):
     def test_known_answer(self):
         found = model_runs.modulator_steps(modulator_run(), leak=3e-4)

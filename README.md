@@ -100,14 +100,15 @@ The channel bench is a command bench (bench/channel.py). It writes its decks int
 | OTA DC sweep | bench/channel_ota.sp | leak = (Cs + Cref) / (A Cint) |
 | comparator staircase, 5 mV steps | bench/channel_comparator.sp | threshold_up, threshold_down |
 | 0.05% sensor step at 1.0 ms, and the same run without it, 51 ms | bench/channel_preamp.sp | isens_a, isens_b, preamp_gain, highpass_hz, leg_lag, preamp_offset |
+| the first millisecond with the integrator's Cs sampling the preamp outputs | bench/channel_init.sp | init_offset, the output left by the init release (doc/notes/model-init-offset.md) |
 | modulator at a quarter of full scale, 8 clock periods | bench/channel_modulator.sp | input_gain, pulse_step |
 
-The measurements are in measure/model_runs.py. The reruns took 110 s of wall time at tt on a loaded machine (bench/channel.py run by hand with the corner's header and netlist and the channel cut to 0.02 ms), against a budget of 3 minutes. The bench then runs the model with noise off and prints count, idd_ua and valid_ms from the transistors, and model_count and model_error_pct (the difference in percent of the transistor count), with the parameters. It exits non-zero when a run or a measurement fails or a parameter is missing. `python3 bench/channel.py --stop-ms 3` cuts the channel run short while working on the reruns, and then prints no channel figures.
+The measurements are in measure/model_runs.py. The bench prints the reruns' CPU time as rerun_cpu_s, against a budget of 3 minutes a corner. The bench then runs the model with noise off and prints count, idd_ua and valid_ms from the transistors, and model_count and model_error_pct (the difference in percent of the transistor count), with the parameters. It exits non-zero when a run or a measurement fails or a parameter is missing. `python3 bench/channel.py --stop-ms 3` cuts the channel run short while working on the reruns, and then prints no channel figures.
 
-The long records use the model and the parameters the bench wrote at tt (model/parameters_tt.json, written by bench/channel.py in the run listed under Results). They are written to build/records:
+The long records use the model and the parameters the bench wrote at tt (model/parameters_tt.json, written by bench/channel.py with the channel cut to 1.2 ms, 2026-12-23). They are written to build/records, and their results are in doc/records.md:
 
     make records-depth    # count against depth, 0.005% to 0.5%, at 40, 34 and 26 dB, noise off
-    make records-noise    # count spread for windows of 2 to 32 reference periods, 400 nV/rtHz, four seeds
+    make records-noise    # count spread for windows of 2 to 32 reference periods, four seeds, at the noise density of the preamp_noise bench at tt
     make records-steps    # counts in 0.001% steps from 0.040% to 0.060%, noise off
 
 ## Set up and run

@@ -170,4 +170,4 @@ The drawn preamp core, 243.0 by 474.7 um, from layout/preamp_core.py (drawn by l
 
 ![Count against modulation depth](count_depth.png)
 
-Count over two reference periods against modulation depth at the three gain settings, from the channel model with noise off (`make records-depth`, model/parameters_tt.json, the block parameters that the channel bench wrote at tt before CA went back to one plate), and the transistor counts at 0.05% and 40 dB from the CI run named under the results table (53, 52 and 53 at tt, slow and fast). The model saturates at 40 dB above about 0.45%.
+Count over two reference periods against modulation depth at the three gain settings, from the channel model with noise off (`make records-depth`, model/parameters_tt.json, the block parameters that the channel bench wrote at tt, 2026-12-23; doc/records.md), and the transistor counts at 0.05% and 40 dB from the CI run named under the results table (53, 52 and 53 at tt, slow and fast). The model saturates at 40 dB above about 0.45%.
