@@ -17,3 +17,15 @@ The whole 205 ms run, through `signoff sim` of the channel bench with a raised t
 | fast | 53 | 85.1 | 202.25 | 309,745 | 56.9 |
 
 That is about 740 points a clock period and 11.5 ms a point, so the run is about twice the 25 minutes (35 at slow) of the budget, and 457 MOS against about 350. CI now gives the channel 80 minutes. Looser settings still stop at clock edges (reltol 3e-4 at 2.75 ms, trtol 7 at 1.25 ms, tt), so the next savings must come from fewer points at each edge and fewer devices.
+
+## Attempts on the solver side
+
+Short cuts of the channel deck at tt through `signoff sim` of the channel bench with --stop-ms (schematic, 2026-12-23), against the deck as it stands (10 us maximum step, SPARSE, trtol=1, reltol 1e-4, gear), which took 46,316 points for 30 ms (1,544 a millisecond, 22.6 s of wall time a millisecond beside four other runs):
+
+| Change | Cut | Result |
+|---|---|---|
+| 25 us maximum step | 20 ms | 30,261 points (1,513 a millisecond): the points sit at the edges, so no saving |
+| KLU in place of SPARSE | 20 ms | 31,330 points in 6.95 minutes of wall time, about 11% less a point; the whole run at slow then stopped at 3.3 us of the supply ramp with timestep too small, so it was not taken |
+| chgtol 1e-13 | 3 ms | stopped at 2.25 ms, a clk edge, timestep too small, cause unrecorded |
+
+A 3 ms profile with every node saved (point_profile.py) took 5,669 points: 300 to 480 in the 25 us after each clk edge and two or three in each 25 us between. The nodes that moved most at the short steps were the clock level shifter's (clk_hb, clk_h, clk_xb, clk_lb and the input inverter's gate), then the comparator's latch, the integrator OTA's folding node and the phase buffers. The shifter's input inverter is 4 um long on purpose (doc/notes/phase-generator-gate-delays.md), so the saving has to come from a shifter that flips in fewer points without the cascade that ends in a nan iterate, which is open (signoff/pending, nan_node and ci_time).
