@@ -33,7 +33,7 @@ Plan review
      - blocker
      - The model takes both sensor currents from a bias run at the same corner.
      - row model_agreement
-     - partly: the model takes both sensor currents from a bias rerun inside the channel bench at the same corner; model_agreement is met at slow (0%) and missed at tt and fast (5.66 and 7.55%, CI run of commit 0951c5a, 2026-12-22, signoff/pending)
+     - met: the model takes both sensor currents from a bias rerun inside the channel bench at the same corner, and the preamp output left by the init release from a rerun with the integrator's Cs on the outputs; model_agreement 3.77, 0 and 1.89% at tt, slow and fast (CI run of commit 4a35a14, 2026-12-23)
    * - 4
      - Count granularity. The integrator residue at the three inner reference edges enters the count with weight 2, so a 1% gain change or 4 mV of comparator offset moves the count by 2 to 4 of about 51.
      - major
@@ -57,7 +57,7 @@ Plan review
      - major
      - The model reruns only short block runs, and faults are graded on short rows, never on the channel.
      - CI run time
-     - partly: no fault is graded on the channel, and the model's reruns ended within 2 minutes of the channel's start; the channel itself took 58.7 to 60.2 minutes of wall time a corner, the longest job, and the whole CI run about 65 minutes (CI run of commit 0951c5a, 2026-12-22)
+     - partly: no fault is graded on the channel, and the model's reruns took 104 to 112 s of CPU a corner; the channel itself took 63.9 to 67.6 minutes of wall time a corner, the longest job, and the whole CI run about 72 minutes (CI run of commit 4a35a14, 2026-12-23; signoff/pending, ci_time)
 
 Second review
 -------------
@@ -123,7 +123,7 @@ The landed design was read and run again at tt and slow. These cases came out of
      - blocker
      - Legs grouped by gain step (preamp_core 234 to 182 MOS), a phase generator with gate delays in place of RC delays (100 to 86 MOS), and every source edge of the benches in four pieces, so that a 10 us maximum step runs through every clock edge.
      - channel CPU time in the CI log; the 6 ms profiles and the whole runs in doc/notes/channel-run-time.md
-     - partly: the channel runs 205 ms at tt, slow and fast in 58.7 to 60.2 minutes of wall time (counts 53, 52 and 53, CI run of commit 0951c5a, 2026-12-22), inside its 100-minute limit but about twice the budget
+     - partly: the channel runs 205 ms at tt, slow and fast in 63.9 to 67.6 minutes of wall time (counts 53, 52 and 53, CI run of commit 4a35a14, 2026-12-23), inside its 100-minute limit but about twice the budget
    * - L2
      - Floating nodes. At 40 dB the parked units' legs, midpoints, follower sources and gates had no DC path. In the slow-corner operating point the parked follower sources sat near 0 V, and .noise read a noise gain of 5e-6.
      - blocker
@@ -177,7 +177,7 @@ The landed design was read and run again at tt and slow. These cases came out of
      - minor
      - 40 periods an input with the end-residue correction.
      - tests/test_modulator_measure.py (40 against 100 periods on a model signal); the modulator CPU time in the CI log
-     - built: 23.1 to 23.6 minutes of wall time a corner (CI run of commit 0951c5a, 2026-12-22); the 40-against-100 check on transistors is not run yet
+     - built: 20.6 to 21.1 minutes of wall time a corner (CI run of commit 4a35a14, 2026-12-23); the 40-against-100 check on transistors is not run yet
    * - R3
      - Leg law. A leg is Ix tanh(v/4Ut), bounded near 91 fA, so more leakage than that into a summing node rails the output.
      - minor
