@@ -25,4 +25,4 @@ The output then relaxes with the high-pass. Fitted against the model's output at
 
 A fifth rerun in the channel bench, bench/channel_init.sp: bias, pseudo_bias, preamplifier, phase generator and integrator, with the channel's init, clk and rst_n sequence, to 1.0 ms. measure/model_runs.py reads its output over the 0.1 ms before the sensor step as init_offset, and the model starts its preamplifier there, relative to the rest offset of the still rerun. The rerun costs about 20 s a corner.
 
-With the reruns of `signoff sim` of the channel bench cut to 1.2 ms (bench/channel.py --stop-ms 1.2, schematic, 2026-12-23), the model counted 51, 52 and 52 at tt, slow and fast with init_offset 6.86, 3.22 and 11.30 mV, against the transistor counts 53, 52 and 53 of the CI run of 2026-12-22, whose channel deck this change leaves as it was: 3.8%, 0% and 1.9%. This is the third model version (doc/notes/model-preamp-step-shape.md has the first two); the CI run of the change gives the figures that the row is judged on.
+With the reruns of `signoff sim` of the channel bench cut to 1.2 ms (bench/channel.py --stop-ms 1.2, schematic, 2026-12-23), the model counted 51, 52 and 52 at tt, slow and fast with init_offset 6.86, 3.22 and 11.30 mV, against the transistor counts 53, 52 and 53 of the CI run of 2026-12-22, whose channel deck this change leaves as it was: 3.8%, 0% and 1.9%. This is the third model version (doc/notes/model-preamp-step-shape.md has the first two). The CI run on a clean clone of commit 4a35a14 (2026-12-23) gave the same: transistors 53, 52 and 53, model 51, 52 and 52, model_agreement 3.77, 0 and 1.89%, met at every corner, with the reruns at 104 to 112 s of CPU a corner.
