@@ -10,6 +10,7 @@ Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 Vpg avdd avdd_pg 0
 Vint avdd avdd_int 0
 Xbias avdd 0 ina inb ib_pre ib_int ib_cmp vcm vrefp vrefn vthp vthn bias
+* the comparators' bias output, with no comparator here, into a diode as in the preamp rerun
 XPcmp ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=2u l=2u ng=1
 
 * SENSORS
@@ -34,7 +35,9 @@ XRinit init_source init 0 rppd w=1u l=38u b=0
 .include init_clock.inc
 XRclk clk_source clk 0 rppd w=1u l=3.6u b=0
 XRrst rst_source rst_n 0 rppd w=1u l=3.6u b=0
-Vchop chop 0 0
+* chop stays low, through the source resistance of the other static pins
+Vchop chop_source 0 0
+XRchop chop_source chop 0 rppd w=1u l=3.6u b=0
 
 * PREAMPLIFIER AND INTEGRATOR
 * When init falls, Cs hangs on one output and not on the other, so the release
